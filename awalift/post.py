@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# post.py   Figures of the whole-macro benches from their raw files
+# ---------------------------------------------------------------------------
+"""Run after the chain and no_load decks: python3 -m awalift.post chain|no_load [RUN_FOLDER]."""
+
+import os
+import pathlib
+import sys
+
+import numpy
+
+from . import measure, netlist, raw, stress
+
+# ---------------------------------------------------------------------------
+# Bench timing and nominal reservoirs
+# ---------------------------------------------------------------------------
+# Stored energy is taken out with nominal capacitances. Their corner spread of
+# about 10 % moves an efficiency figure by far less than a point.
+
+RESERVOIRS = {"xdut.vboost": 10.4e-9, "xdut.vpump": 1.50e-9, "vout": 1.0e-9}
+PULSE_LEVEL = 0.5          # switch turn-on, as a share of VDDH
+LOAD_OHMS = 10e3
+BAND = 0.02
+
+CHAIN = {
+    "low": (48e-6, 60e-6),
+    "high": (88e-6, 100e-6),
+    "efficiency": (45e-6, 60e-6),
+    "step_at": 60e-6,
+}
+NO_LOAD = {"power": (30e-6, 70e-6)}
+COLD_START = {"cycles": (4e-6, 8e-6), "first": (0, 5e-6), "period": 250e-9, "gate_level": 0.5}
+DCM = {"cycles": (5e-6, 15e-6), "gate_level": 0.5}
+SWITCH_GATE = "xdut.xswitch.gate"
+
+
+def _turn_ons(plot):
+    return plot["xdut.pulse"], PULSE_LEVEL * plot["xdut.vddh"].max()
+
+
+def _input(plot):
+    return plot["vin"], plot["i(vmeas)"]
+
+
+def _stored(plot):
+    return [(capacitance, plot[net]) for net, capacitance in RESERVOIRS.items()]
+
+
+def _stress(folder, plot):
+    devices = netlist.low_voltage_devices(folder / "run.sp")
+    volts, path, pair, seconds = stress.scan(plot, devices)
+    print(f"* stress {volts:.4f} V on {path} between {pair[0]} and {pair[1]} at {seconds * 1e6:.3f} us")
+    return volts
+
+
+def chain(folder):
+    plot = raw.last(folder / "chain.raw")
+    time, vout = plot.time, plot["vout"]
+    figures = {}
+    for level, (start, stop) in (("low", CHAIN["low"]), ("high", CHAIN["high"])):
+        figures[f"vout_{level}_v"] = measure.average(time, vout, start, stop)
+        figures[f"ripple_{level}_mv"] = 1e3 * measure.peak_to_peak(time, vout, start, stop)
+    figures["start_us"] = 1e6 * measure.settling_time(time, vout, figures["vout_low_v"], BAND, 0.0, CHAIN["low"][1])
+    figures["step_us"] = 1e6 * measure.settling_time(time, vout, figures["vout_high_v"], BAND, CHAIN["step_at"], CHAIN["high"][1])
+    gate, level = _turn_ons(plot)
+    begin, end, pulses = measure.pulse_window(time, gate, level, *CHAIN["efficiency"])
+    volts_in, amps_in = _input(plot)
+    efficiency = measure.efficiency(time, volts_in, amps_in, vout, vout / LOAD_OHMS, begin, end, _stored(plot))
+    print(f"* efficiency window {begin * 1e6:.3f} to {end * 1e6:.3f} us, {pulses} pulses")
+    figures["efficiency_pct"] = 100 * efficiency
+    figures["stress_v"] = _stress(folder, plot)
+    return figures
+
+
+def no_load(folder):
+    plot = raw.last(folder / "no_load.raw")
+    gate, level = _turn_ons(plot)
+    begin, end, pulses = measure.pulse_window(plot.time, gate, level, *NO_LOAD["power"])
+    volts_in, amps_in = _input(plot)
+    power = measure.window_power(plot.time, volts_in, amps_in, begin, end, _stored(plot))
+    print(f"* power window {begin * 1e6:.3f} to {end * 1e6:.3f} us, {pulses} pulses")
+    return {"power_uw": 1e6 * power, "stress_v": _stress(folder, plot)}
+
+
+def cold_start_cycles(folder):
+    """Switch pulses while VDDH is still VIN, and the gaps between pulses through the handover."""
+    plot = raw.last(folder / "cold_start_cycles.raw")
+    time, gate, period = plot.time, plot[SWITCH_GATE], COLD_START["period"]
+    start, stop = COLD_START["cycles"]
+    handover = measure.crossings(time, plot["xdut.run"], 0.5 * plot["xdut.vddh"].max(), rising=True)
+    handover = handover[handover > start]
+    # The handover cycle itself is left out: VDDH jumps mid-pulse and cuts that one pulse short.
+    before = min(stop, handover[0] - period) if handover.size else stop
+    if before - start < 4 * period:
+        raise measure.MeasureError(f"VDDH leaves VIN at {before:g} s, too early for a window from {start:g} s")
+    begins, widths = measure.pulse_widths(time, gate, COLD_START["gate_level"], start, before)
+    if not widths.size:
+        raise measure.MeasureError(f"no switch pulse between {start:g} and {before:g} s")
+    turn_ons = measure.crossings(time, gate, COLD_START["gate_level"], rising=True)
+    turn_ons = turn_ons[(turn_ons >= start) & (turn_ons <= stop)]
+    if turn_ons.size < 2:
+        raise measure.MeasureError(f"{turn_ons.size} switch turn-ons between {start:g} and {stop:g} s")
+    first = time[(time >= COLD_START["first"][0]) & (time <= COLD_START["first"][1])]
+    _, all_widths = measure.pulse_widths(time, gate, COLD_START["gate_level"], start, stop)
+    print(f"* VDDH on VIN until {before * 1e6:.3f} us; shortest pulse over the whole window {all_widths.min() * 1e9:.1f} ns")
+    return {
+        "gate_high_ns": 1e9 * float(widths.min()),
+        "missed_cycles": max(0, round((before - start) / period) - len(widths)),
+        "longest_gap_ns": 1e9 * float(max(numpy.diff(turn_ons).max(), stop - turn_ons[-1], turn_ons[0] - start)),
+        "first_pulse_ma": 1e3 * float(measure.values_at(time, plot["i(lext)"], first).max()),
+        "vcasc_min_v": float(measure.values_at(time, plot["xdut.vcasc"], time[(time >= start) & (time <= stop)]).min()),
+    }
+
+
+def boost_dcm(folder):
+    plot = raw.last(folder / "boost_dcm.raw")
+    time = plot.time
+    turn_ons = measure.crossings(time, plot["xswitch.gate"], DCM["gate_level"], rising=True)
+    turn_ons = turn_ons[(turn_ons >= DCM["cycles"][0]) & (turn_ons <= DCM["cycles"][1])]
+    if turn_ons.size < 10:
+        raise measure.MeasureError(f"only {turn_ons.size} switch turn-ons in the window")
+    current = measure.values_at(time, plot["i(lext)"], turn_ons)
+    return {"turn_on_ma": 1e3 * float(current.max()), "pulses": int(turn_ons.size)}
+
+
+BENCHES = {"chain": chain, "no_load": no_load, "cold_start_cycles": cold_start_cycles, "boost_dcm": boost_dcm}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m awalift.post {'|'.join(BENCHES)} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except (raw.RawError, measure.MeasureError, netlist.NetlistError, stress.StressError) as error:
+        print(f"error: {argv[1]} post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,32 @@
+* LDO start-up on a rising pump rail: the pass gate is held until the rail is high
+* ---------------------------------------------------------------------------
+* ldo_start.sp   Output peak while the pump comes up
+* ---------------------------------------------------------------------------
+.param vref=1.2 vboost=1.40 vpump=3.6 load_ohms=10k
+
+* pump rail ramped behind its output resistance
+vpsrc    psrc   0      pwl(0 0 20u {vpump})
+rpump    psrc   vpump  1.7k
+xpumpcap vpump  0      pump_cap
+
+* clock-path rail, reference and bias
+vddh     vddh   0      pwl(0 0 2u {vboost})
+vrefsrc  refsrc 0      {vref}
+rref     refsrc vref   10k
+xbias    vref vddh vpump icmp izcd iota 0 bias
+rcmp     vddh   icmp   100k
+rzcd     vddh   izcd   10k
+
+xldo     vpump vref iota fb vout 0 ldo
+xdivider vout fb 0 ldo_divider
+rload    vout   0      {load_ohms}
+
+.control
+set num_threads=1
+save v(vout) v(vpump)
+tran 20n 80u 0 100n
+meas tran vout_peak_v max v(vout)
+meas tran vout_end_v avg v(vout) from=70u to=80u
+shell sh $ROOT/benches/cputime.sh
+.endc
+.end
