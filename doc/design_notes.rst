@@ -57,5 +57,7 @@ Each note below is a failure that was met while the blocks were designed and joi
 6 Whole chain
 =============
 
-1. **A 1.8 V stack node reached 3.08 V during the first 2 µs of a cold start.** Node ltx under a W 0.42, L 20 µm starving device in the rectifier has nothing but that device and an off switch on it while the rails ramp from zero. The kit model's charge partition pushes gate charge onto such a node (5.7 V in a four-device deck at L 20, 0.09 V at L 1).
-2. **The switch pulse of the handover cycle is cut short.** At slow_cold, 0.60 V, the delay from CLK to PH1 is 114 ns while VDDH is VIN and 38 ns once VDDH has moved to VBOOST (0.84 to 1.0 V). When RUN rises inside a cycle, that cycle's pulse starts on the slow path and ends on the fast one, so it shrinks to between 33 and 91 ns with mismatch, and a cycle can be skipped just after it. Sizing the clock path cannot close a 75 ns delay difference across ten gates below threshold. A PH1 minimum-width timer held the handover pulse at 105 ns but kept PH1 at 150 ns while VDDH is VIN, which left current in the inductor at the next PH1, so it was not used. The cold-start rows hold the switch pulse while VDDH is VIN, and the longest gap between pulses through the handover, which stays within two cycles. A slower handover in supply_select is the next thing to try.
+1. **A 1.8 V stack node reached 3.08 V during the first 2 µs of a cold start.** Node ltx under a W 0.42, L 20 µm starving device in the rectifier has nothing but that device and an off switch on it while the rails ramp from zero. The kit model's charge partition pushes gate charge onto such a node (5.7 V in a four-device deck at L 20, 0.09 V at L 1). The starving device became a 320 kOhm res_high_po, so the node always has a path to ground, and the blanking delay stayed within 3 ns. Gating the long device from PULSE instead pulled its neighbour 0.29 V below ground on every cycle. The worst 1.8 V stress in the chain is now 1.83 V, on a latch stack node of boost_switch at slow_cold.
+2. **SKIP went high for one cycle at a VBOOST of 1.26 V in some mismatch samples.** The comparator never glitched. The gated latch behind it flipped when PH2 fell in 0.15 ns and the solver stepped across the edge into the other state. The latch is now a pass gate writing a 200 fF MIM node held by a weak keeper, which no single step can flip.
+3. **The first pulse after demagnetisation could start on +0.23 mA at slow_cold, 0.75 V input, VBOOST 1.50 V.** The damper from LX to VIN had its body at ground and 0.75 V of gate drive, so near LX = VIN it conducted about 1 µA and LX kept ringing into the next PH1. The damper is now two back-to-back g5v0d10v5 NMOS with the p-well on their shared source, in deep n-well, and PULSE pulls its gate down so it does not conduct across the switch. The current at turn-on is now reversed at every corner (-0.19 to -0.71 mA).
+4. **The switch pulse of the handover cycle is cut short.** At slow_cold, 0.60 V, the delay from CLK to PH1 is 114 ns while VDDH is VIN and 38 ns once VDDH has moved to VBOOST (0.84 to 1.0 V). When RUN rises inside a cycle, that cycle's pulse starts on the slow path and ends on the fast one, so it shrinks to between 33 and 91 ns with mismatch, and a cycle can be skipped just after it. Sizing the clock path cannot close a 75 ns delay difference across ten gates below threshold. A PH1 minimum-width timer held the handover pulse at 105 ns but kept PH1 at 150 ns while VDDH is VIN, which left current in the inductor at the next PH1, so it was not used. The cold-start rows hold the switch pulse while VDDH is VIN, and the longest gap between pulses through the handover, which stays within two cycles. A slower handover in supply_select is the next thing to try.

@@ -25,7 +25,7 @@ The findings and their cover are listed in the following table.
    * - 1
      - Between switch turn-off and rectifier turn-on the inductor current flows in the rectifier's drain junction, so LX reaches VBOOST plus a diode (2.3 to 2.5 V) across the 1.8 V switch. A 5 V cascode gated from VDDH would stay off at a cold start, where VDDH equals VIN.
      - serious
-     - A g5v0d10v5 cascode sits between LX and the switch, gated by VCASC from a clocked doubler on VIN. LX touches 5 V devices only. The switch driver also runs from VCASC, so the switch gets about 2·VIN of drive at a cold start.
+     - A g5v0d10v5 cascode sits between LX and the switch, gated by VCASC from a clocked doubler on VIN. LX touches 5 V devices only. The switch driver also runs from VCASC, so the switch gets about 2·VIN of drive at a cold start, and the doubler was sized for that load.
      - ``stress_loaded``, ``stress_no_load``; ``cascode_first_pulses`` (cold start at slow_cold, 0.60 V)
    * - 2
      - A PMOS-input first stage cannot drive the pass gate above about 2.4 V, which the pass device needs at fast_hot and with the divider alone, so the output would follow the pump.
@@ -35,18 +35,18 @@ The findings and their cover are listed in the following table.
    * - 3
      - One pulse lifts a 3 nF boost rail by 0.28 V at 0.75 V input, and the once-a-cycle skip decision makes a 40 to 300 kHz sawtooth that the LDO passes, so the 20 mV ripple budget does not close.
      - serious
-     - boost_cap of 10.97 nF, pump_cap of 1.5 nF, and LDO first-stage bias that follows the pass current, so the loop crosses well above the skip sawtooth into 10 kOhm.
+     - boost_cap of 11 nF, pump_cap of 1.5 nF, and LDO first-stage bias that follows the pass current, so the loop crosses well above the skip sawtooth into 10 kOhm.
      - ``ripple_0v60``, ``ripple_0v75``
    * - 4
      - With 84 pF flying capacitors the pump's end-of-phase gate drive at slow_cold falls to the switch threshold and the pump cannot deliver its load.
      - serious
-     - 153 pF flying capacitors and switches of 200 and 400 µm at L 0.5 µm. Note that stage 1 carries twice the load current, so its drive droops by 2I/(2fC), not I/(2fC).
+     - 182 pF flying capacitors and switches of 200 and 400 µm at L 0.5 µm. Note that stage 1 carries twice the load current, so its drive droops by 2I/(2fC), not I/(2fC).
      - ``pump_margin`` (slow_cold, 1.25 times full load); ``pump_branch_drive_output``, ``pump_branch_drive_ripple``
    * - 5
      - With VDDH = VIN = 0.60 V at slow_cold every gate of the clock path is below threshold and the switch pulse shrinks or vanishes.
      - serious
      - Clock path sized for that case with every low-voltage nfet at L 0.35 µm, a level shifter with a current-mirror set branch, and the switch driven from VCASC through a level shifter.
-     - ``cold_start_gate_high``, ``cold_start_missed_cycles`` (slow_cold, 0.60 V); the 0.55 V case as stretch rows
+     - ``cold_start_gate_high``, ``cold_start_missed_cycles`` (slow_cold, 0.60 V, while VDDH is VIN); the 0.55 V case as stretch rows, still missed and listed as pending
    * - 6
      - Cross-coupled selector PMOS leave VDDH floating while VBOOST is within a threshold of VIN, so VDDH sags and pulses stop.
      - serious
@@ -55,7 +55,7 @@ The findings and their cover are listed in the following table.
    * - 7
      - At 0.75 V the inductor needs longer to demagnetise than the rectifier window, so the next pulse starts on a live current and the rail climbs.
      - serious
-     - Only the zero-current detector ends rectifier conduction, and a pulse is allowed only when DONE was high at the start of PH1. A damper from LX to VIN ends the ring after demagnetisation.
+     - Only the zero-current detector ends rectifier conduction, and a pulse is allowed only when DONE was high at the start of PH1. A damper from LX to VIN, two back-to-back NMOS in deep n-well, ends the ring after demagnetisation.
      - ``dcm_turn_on_current`` (0.75 V, boost rail held at 1.30 and 1.50 V, every corner)
    * - 8
      - The OTA tail conducts before its pair can regulate, so VOUT follows the pump up during start-up.
@@ -85,13 +85,13 @@ The findings and their cover are listed in the following table.
    * - 13
      - At a cold start the rectifier PMOS body diode carries the inductor current, and on silicon its p+/n-well/substrate PNP sends most of it to ground, which ngspice does not show.
      - serious
-     - A 5 V NMOS in deep n-well, diode-connected from LX to VBOOST, carries the start-up and dead-time current so that the PMOS drain diode stays off. The parasitic PNP is not yet in any run.
+     - A 5 V NMOS in deep n-well, diode-connected from LX to VBOOST, carries the start-up and dead-time current so that the PMOS drain diode stays off. The parasitic PNP is not yet in any run, and that stays open in the pending list.
      - ``cascode_first_pulses`` and ``cold_start`` show the start-up through the NMOS diode
    * - 14
      - The demagnetisation interlock can hold the switch off for good at a cold start while its detector is unbiased, and no cold start is run with mismatch.
      - serious
      - While RUN is low the rectifier is held off and DONE is forced high. A latch that was set without a forward current is cleared 20 to 40 ns after the pulse.
-     - ``cold_start_interlock_mismatch`` (slow_cold, 10 samples)
+     - ``cold_start_interlock_mismatch`` (slow_cold, 10 samples, longest gap between pulses)
    * - 15
      - The pump's worst case, slow and cold with low capacitors, is run nowhere, and there VPUMP may stay below the LDO release.
      - serious
