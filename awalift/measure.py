@@ -81,6 +81,26 @@ def pulse_widths(time, wave, level, start, stop):
     return numpy.array(begins), numpy.array(widths)
 
 
+def missed_cycles(turn_ons, period, start, stop):
+    """Clock cycles in [start, stop] without a turn-on, found from the spacing of the turn-ons around them.
+
+    A gap of n periods between two turn-ons holds n - 1 missed cycles, each counted if it falls inside the
+    window. Before the first turn-on and after the last, every whole period inside the window is missed.
+    """
+    turn_ons = numpy.sort(numpy.asarray(turn_ons, dtype=float))
+    if not turn_ons.size:
+        raise MeasureError("no turn-on to count cycles from")
+    if not start < stop or not period > 0:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s or period {period:g} s")
+    slots = []
+    for early, late in zip(turn_ons[:-1], turn_ons[1:]):
+        count = round((late - early) / period)
+        slots.extend(early + (late - early) * index / count for index in range(1, count))
+    slots.extend(turn_ons[0] - period * index for index in range(1, int((turn_ons[0] - start) / period) + 1))
+    slots.extend(turn_ons[-1] + period * index for index in range(1, int((stop - turn_ons[-1]) / period) + 1))
+    return sum(start <= slot <= stop for slot in slots)
+
+
 def values_at(time, wave, moments):
     time = _check(time, wave)
     moments = numpy.asarray(moments, dtype=float)
@@ -116,6 +136,23 @@ def settling_time(time, wave, final, band, start, stop):
     edge = final + numpy.sign(w[last] - final) * band * abs(final)
     share = (w[last] - edge) / (w[last] - w[last + 1])
     return float(t[last] + share * (t[last + 1] - t[last]) - start)
+
+
+def substrate_charge(time, collector_amps, well_charge, start, stop):
+    """(collected, injected) charge of a substrate PNP over [start, stop], positive into the substrate.
+
+    collector_amps is ngspice's collector current of a PNP (negative when it flows into the substrate)
+    and well_charge its base-collector junction charge. Injected is what the collector took less the
+    charge left on the well-to-substrate junction, which comes back when the well falls.
+    """
+    time = _check(time, collector_amps, well_charge)
+    collected = -integral(time, collector_amps, start, stop)
+    ends = numpy.interp([start, stop], time, numpy.asarray(well_charge, dtype=float))
+    held = -(ends[1] - ends[0])
+    injected = collected - held
+    if injected < -(0.02 * abs(held) + 1e-15):
+        raise MeasureError(f"the PNP collected {collected:g} C against {held:g} C held on its well, so a sign is swapped")
+    return collected, injected
 
 
 def stored_energy(capacitance, volts):

@@ -27,8 +27,9 @@ xldo      VPUMP VREF  IOTA FB VOUT GND                    ldo
 xdivider  VOUT  FB    GND                                 ldo_divider
 
 * estimated wire loads
-* Long routes only, at about 0.1 fF/um of metal 2 to 3. The pump core loses
-* its share once it is drawn and extracted.
+* Long routes between blocks only, at about 0.1 fF/um of metal 2 to 3. The
+* pump is drawn and extracted, with its own wiring (3 fF on each phase), so no
+* estimate reaches inside it.
 cw_lx     LX     GND 2p
 cw_ph1    PH1    GND 150f
 cw_ph2    PH2    GND 150f
@@ -42,5 +43,19 @@ cw_icmp   ICMP   GND 30f
 cw_izcd   IZCD   GND 30f
 cw_iota   IOTA   GND 80f
 cw_fb     FB     GND 20f
+
+* estimated substrate parasitics
+* A p+ region that rises above its n-well injects into the substrate through
+* the vertical PNP, which the MOS models leave out. Each is the kit's PNP in
+* W0p68L0p68 emitter units over the p+ area, and the MOS junction to the well
+* stays in its model, so the junction current is about doubled (pessimistic).
+* The cascode_bias top plates are reached by their hierarchical names, and a
+* test fails if either name no longer meets a net of that cell.
+xsub_rectifier  GND VBOOST LX             sky130_fd_pr__pnp_05v5_W0p68L0p68 m=3142 $ 1453 um2, rectifier drains and detector source on LX, wells on VBOOST
+xsub_cascode_a  GND VCASC  xcascode.topa  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=60   $ 28 um2, output pfet drains on topa, well on VCASC
+xsub_cascode_b  GND VCASC  xcascode.topb  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=60   $ 28 um2, output pfet drains on topb, well on VCASC
+xsub_precharge  GND VCASC  VIN            sky130_fd_pr__pnp_05v5_W0p68L0p68 m=38   $ 17.4 um2, pre-charge pfet sources on VIN, well on VCASC
+* The rectifier's NMOS diode has its deep n-well on LX, over the substrate.
+xsub_diode_well GND LX     sky130_fd_pr__model__parasitic__diode_ps2dn area=4700 perim=275 $ 150 gates of 20 um in three rows, 65 x 72 um with its ring
 
 .ends awalift

@@ -42,7 +42,9 @@ xsoft1        soft_top       soft1          GND                           sky130
 xsoft2        soft1          soft2          GND                           sky130_fd_pr__res_high_po    w=0.35  l=375
 xsoft3        soft2          soft3          GND                           sky130_fd_pr__res_high_po    w=0.35  l=375
 xsoft4        soft3          ref_soft       GND                           sky130_fd_pr__res_high_po    w=0.35  l=375
-xsoft_cap     ref_soft       GND                                          sky130_fd_pr__cap_mim_m3_1   w=32    l=32                                                 $ 2 pF with 1.5 MOhm
+* The MIM generator draws 30 um at most, so the soft-start and Miller capacitors
+* are split into units with the model area (w + 0.15)(l + 0.15) of one square.
+xsoft_cap     ref_soft       GND                                          sky130_fd_pr__cap_mim_m3_1   w=22.585 l=22.585 m=2                                        $ 2 pF with 1.5 MOhm, as one 32 um square
 xsoft_reset   ref_soft       hold           nbias          GND            sky130_fd_pr__nfet_g5v0d10v5 w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58          $ parks 2 pF well within the hold
 
 * ---------------------------------------------------------------------------
@@ -52,7 +54,7 @@ xsoft_reset   ref_soft       hold           nbias          GND            sky130
 xpass         VOUT           gate           VPUMP          VPUMP          sky130_fd_pr__pfet_g5v0d10v5 w=10    l=0.5   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=30   $ 300 um regulates 260 uA with VPUMP at 2.45 V
 
 * Miller capacitor and nulling resistor
-xmiller       miller         VOUT                                         sky130_fd_pr__cap_mim_m3_1   w=55    l=55                                                 $ about 6 pF, sets the crossover with the pair
+xmiller       miller         VOUT                                         sky130_fd_pr__cap_mim_m3_1   w=27.425 l=27.425 m=4                                        $ about 6 pF as one 55 um square, sets the crossover with the pair
 xnulling      miller         gate           GND                           sky130_fd_pr__res_high_po    w=0.69  l=280                                                $ about 130 kOhm, zero near the no-load crossover
 
 * ---------------------------------------------------------------------------

@@ -10,6 +10,8 @@
 xrect  LX  gp VBOOST VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=250 $ 5 mm, 5 Ohm, balances conduction and gate loss
 
 * The diode carries the dead-time and start-up current at 0.1 V below the rectifier's own drain junction.
+* Its deep n-well must be tied to LX. On VBOOST the p-well to deep n-well junction would be forward-biased
+* by the same drop as the diode, and its own vertical PNP would send the start-up current to the substrate.
 xdiode LX  LX VBOOST LX      sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=150 $ 3 mm, 0.67 V at 13 mA
 
 * ---------------------------------------------------------------------------

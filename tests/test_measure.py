@@ -167,6 +167,26 @@ def test_pulse_widths_pick_out_a_short_one():
     assert widths.max() == pytest.approx(100e-9, abs=1e-9)
 
 
+def test_missed_cycles_from_spacing():
+    turn_ons = 1.14e-6 + 250e-9 * numpy.arange(12)
+    assert measure.missed_cycles(turn_ons, 250e-9, 1e-6, 3.648e-6) == 0
+    # a window end just after a turn-on is no missed cycle
+    assert measure.missed_cycles(turn_ons, 250e-9, 1e-6, 3.641e-6) == 0
+    gone = numpy.delete(turn_ons, [3, 7, 8])
+    assert measure.missed_cycles(gone, 250e-9, 1e-6, 3.648e-6) == 3
+    # a miss outside the window does not count
+    assert measure.missed_cycles(gone, 250e-9, 1e-6, 2.5e-6) == 1
+    assert measure.missed_cycles(numpy.delete(turn_ons, [0]), 250e-9, 1e-6, 3.648e-6) == 1
+
+
+def test_missed_cycles_after_the_last_turn_on():
+    turn_ons = 1.14e-6 + 250e-9 * numpy.arange(4)
+    assert measure.missed_cycles(turn_ons, 250e-9, 1e-6, 3.648e-6) == 7
+    assert measure.missed_cycles(turn_ons[::-1], 250e-9, 1e-6, 3.648e-6) == 7
+    with pytest.raises(measure.MeasureError):
+        measure.missed_cycles([], 250e-9, 1e-6, 3.648e-6)
+
+
 def test_values_at():
     assert measure.values_at(TIME, TIME * 1e6, [1e-6, 2.5e-6]) == pytest.approx([1.0, 2.5])
     with pytest.raises(measure.MeasureError):
