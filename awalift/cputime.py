@@ -1,29 +1,76 @@
 # ---------------------------------------------------------------------------
-# cputime.py   CPU time of every simulation in a sign-off run
+# cputime.py   Time of every simulation in a sign-off run
 # ---------------------------------------------------------------------------
-"""Lists each ngspice run under a build folder with the CPU time that benches/cputime.sh printed."""
+"""Lists each ngspice run under a build folder, longest first, with the time that its own rusage printed.
 
+The installed ngspice has no CPU clock, so `rusage totalcputime` prints the elapsed
+time of the run. A run that has its core to itself takes as long as its CPU
+time, and a run that shares a core reads high, never low.
+"""
+
+import collections
 import pathlib
 import re
 import sys
 
-TIME = re.compile(r"^CPU time of this ngspice run \(s\): (\d+)", re.M)
+TIME = re.compile(r"^Total (?:CPU|elapsed) time \(seconds\) = ([0-9.]+)", re.M)
+
+
+class CpuTimeError(Exception):
+    """A run printed no time, or the folder holds no run."""
 
 
 def runs(folder):
-    for log in sorted(pathlib.Path(folder).glob("**/run.log")):
-        found = TIME.findall(log.read_text(errors="replace"))
-        yield log.parent.relative_to(folder), sum(map(float, found)) if found else None
+    """(run folder, seconds or None) for every simulation under folder.
+
+    A simulation is a folder with the deck that signoff wrote (run.sp). Other
+    run.log files, such as a planted fault's own sign-off log, are no run.
+    """
+    folder = pathlib.Path(folder)
+    for deck in sorted(folder.glob("**/run.sp")):
+        log = deck.with_name("run.log")
+        found = TIME.findall(log.read_text(errors="replace")) if log.is_file() else []
+        yield deck.parent.relative_to(folder), sum(map(float, found)) if found else None
+
+
+def bench_of(place):
+    """The bench of a run folder such as NAME/spec/BENCH/CORNER."""
+    parts = pathlib.PurePath(place).parts
+    return "/".join(parts[:-1]) if len(parts) > 1 else str(place)
+
+
+def table(folder):
+    """Lines of the table, the total, and the runs without a time."""
+    rows = list(runs(folder))
+    if not rows:
+        raise CpuTimeError(f"no simulation (run.sp) under {folder}")
+    timed = sorted(((seconds, place) for place, seconds in rows if seconds is not None), key=lambda row: (-row[0], str(row[1])))
+    untimed = [place for place, seconds in rows if seconds is None]
+    benches = collections.defaultdict(lambda: [0.0, 0])
+    for seconds, place in timed:
+        benches[bench_of(place)][0] += seconds
+        benches[bench_of(place)][1] += 1
+    lines = [f"{seconds:9.0f} s  {place}" for seconds, place in timed]
+    lines += [f"  no time  {place}" for place in untimed]
+    lines.append("--- by bench")
+    for bench, (seconds, count) in sorted(benches.items(), key=lambda item: -item[1][0]):
+        lines.append(f"{seconds:9.0f} s  {bench} ({count} runs)")
+    return lines, sum(seconds for seconds, _ in timed), untimed
 
 
 def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else "build/signoff")
-    rows = list(runs(folder))
-    print(f"=== CPU time of each simulation under {folder} ({len(rows)} runs)")
-    for place, seconds in rows:
-        print(f"{'  no time printed' if seconds is None else f'{seconds:9.0f} s'}  {place}")
-    total = sum(seconds for _, seconds in rows if seconds)
+    try:
+        lines, total, untimed = table(folder)
+    except CpuTimeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"=== time of each simulation under {folder}, longest first (ngspice rusage)")
+    print("\n".join(lines))
     print(f"{total:9.0f} s  in all")
+    if untimed:
+        print(f"error: {len(untimed)} runs printed no time", file=sys.stderr)
+        return 1
     return 0
 
 

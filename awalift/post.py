@@ -5,6 +5,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy
@@ -23,15 +24,19 @@ LOAD_OHMS = 10e3
 BAND = 0.02
 
 CHAIN = {
-    "low": (48e-6, 60e-6),
-    "high": (88e-6, 100e-6),
-    "efficiency": (45e-6, 60e-6),
-    "step_at": 60e-6,
+    "low": (40e-6, 50e-6),
+    "high": (55e-6, 65e-6),
+    "efficiency": (40e-6, 50e-6),
+    "step_at": 50e-6,
 }
-NO_LOAD = {"power": (30e-6, 70e-6)}
+NO_LOAD = {"power": (28e-6, 60e-6)}
+INPUT_VOLTS = "vin"
+INPUT_AMPS = "i(v.xharvester.vmeas)"
+INDUCTOR_AMPS = "i(l.xinductor.lext)"
 COLD_START = {"cycles": (4e-6, 8e-6), "first": (0, 5e-6), "period": 250e-9, "gate_level": 0.5}
-DCM = {"cycles": (5e-6, 15e-6), "gate_level": 0.5}
+DCM = {"cycles": (4e-6, 10e-6), "gate_level": 0.5}
 SWITCH_GATE = "xdut.xswitch.gate"
+PNP = re.compile(r"sky130_fd_pr__pnp_")
 
 
 def _turn_ons(plot):
@@ -39,11 +44,34 @@ def _turn_ons(plot):
 
 
 def _input(plot):
-    return plot["vin"], plot["i(vmeas)"]
+    return plot[INPUT_VOLTS], plot[INPUT_AMPS]
 
 
 def _stored(plot):
     return [(capacitance, plot[net]) for net, capacitance in RESERVOIRS.items()]
+
+
+def _substrate(folder, plot, stop):
+    """Collected and injected charge of every substrate PNP of the macro from t = 0 to stop, in nC.
+
+    Every PNP of the netlist as simulated must have its currents in the raw
+    file, so that a parasitic added later can't drop out of the figure.
+    """
+    pnps = [device for device in netlist.flatten(folder / "run.sp") if PNP.search(device.model)]
+    if not pnps:
+        raise measure.MeasureError("the netlist holds no substrate PNP")
+    names = [f"i(@q.{device.path}.q{device.model}[ic])" for device in pnps]
+    missing = [name for name in names if name not in plot]
+    if missing:
+        raise measure.MeasureError(f"the raw file holds no collector current of {len(missing)} substrate PNPs, such as {missing[0]}")
+    collected = injected = 0.0
+    for device, name in zip(pnps, names):
+        well = name[2:-5] + "[qbc]"
+        into, lost = measure.substrate_charge(plot.time, plot[name], plot[well], 0.0, stop)
+        print(f"* {device.path} to {stop * 1e6:.3f} us: {into * 1e9:.4f} nC collected, {lost * 1e9:.4f} nC injected")
+        collected += into
+        injected += lost
+    return 1e9 * collected, 1e9 * injected
 
 
 def _stress(folder, plot):
@@ -68,6 +96,7 @@ def chain(folder):
     efficiency = measure.efficiency(time, volts_in, amps_in, vout, vout / LOAD_OHMS, begin, end, _stored(plot))
     print(f"* efficiency window {begin * 1e6:.3f} to {end * 1e6:.3f} us, {pulses} pulses")
     figures["efficiency_pct"] = 100 * efficiency
+    figures["substrate_nc"], figures["substrate_injected_nc"] = _substrate(folder, plot, 1e-6 * figures["start_us"])
     figures["stress_v"] = _stress(folder, plot)
     return figures
 
@@ -88,26 +117,27 @@ def cold_start_cycles(folder):
     time, gate, period = plot.time, plot[SWITCH_GATE], COLD_START["period"]
     start, stop = COLD_START["cycles"]
     handover = measure.crossings(time, plot["xdut.run"], 0.5 * plot["xdut.vddh"].max(), rising=True)
-    handover = handover[handover > start]
     # The handover cycle itself is left out: VDDH jumps mid-pulse and cuts that one pulse short.
     before = min(stop, handover[0] - period) if handover.size else stop
-    if before - start < 4 * period:
-        raise measure.MeasureError(f"VDDH leaves VIN at {before:g} s, too early for a window from {start:g} s")
-    begins, widths = measure.pulse_widths(time, gate, COLD_START["gate_level"], start, before)
+    # Fast and hot corners hand over from 4.5 us, so the window on VIN starts earlier to keep four periods.
+    on_vin = min(start, before - 4 * period)
+    if on_vin < 0:
+        raise measure.MeasureError(f"VDDH leaves VIN at {before:g} s, too early for four periods on VIN")
+    begins, widths = measure.pulse_widths(time, gate, COLD_START["gate_level"], on_vin, before)
     if not widths.size:
-        raise measure.MeasureError(f"no switch pulse between {start:g} and {before:g} s")
-    turn_ons = measure.crossings(time, gate, COLD_START["gate_level"], rising=True)
-    turn_ons = turn_ons[(turn_ons >= start) & (turn_ons <= stop)]
+        raise measure.MeasureError(f"no switch pulse between {on_vin:g} and {before:g} s")
+    every_turn_on = measure.crossings(time, gate, COLD_START["gate_level"], rising=True)
+    turn_ons = every_turn_on[(every_turn_on >= start) & (every_turn_on <= stop)]
     if turn_ons.size < 2:
         raise measure.MeasureError(f"{turn_ons.size} switch turn-ons between {start:g} and {stop:g} s")
     first = time[(time >= COLD_START["first"][0]) & (time <= COLD_START["first"][1])]
     _, all_widths = measure.pulse_widths(time, gate, COLD_START["gate_level"], start, stop)
-    print(f"* VDDH on VIN until {before * 1e6:.3f} us; shortest pulse over the whole window {all_widths.min() * 1e9:.1f} ns")
+    print(f"* VDDH on VIN from {on_vin * 1e6:.3f} until {before * 1e6:.3f} us; shortest pulse over the whole window {all_widths.min() * 1e9:.1f} ns")
     return {
         "gate_high_ns": 1e9 * float(widths.min()),
-        "missed_cycles": max(0, round((before - start) / period) - len(widths)),
+        "missed_cycles": measure.missed_cycles(every_turn_on, period, on_vin, before),
         "longest_gap_ns": 1e9 * float(max(numpy.diff(turn_ons).max(), stop - turn_ons[-1], turn_ons[0] - start)),
-        "first_pulse_ma": 1e3 * float(measure.values_at(time, plot["i(lext)"], first).max()),
+        "first_pulse_ma": 1e3 * float(measure.values_at(time, plot[INDUCTOR_AMPS], first).max()),
         "vcasc_min_v": float(measure.values_at(time, plot["xdut.vcasc"], time[(time >= start) & (time <= stop)]).min()),
     }
 
@@ -119,7 +149,7 @@ def boost_dcm(folder):
     turn_ons = turn_ons[(turn_ons >= DCM["cycles"][0]) & (turn_ons <= DCM["cycles"][1])]
     if turn_ons.size < 10:
         raise measure.MeasureError(f"only {turn_ons.size} switch turn-ons in the window")
-    current = measure.values_at(time, plot["i(lext)"], turn_ons)
+    current = measure.values_at(time, plot[INDUCTOR_AMPS], turn_ons)
     return {"turn_on_ma": 1e3 * float(current.max()), "pulses": int(turn_ons.size)}
 
 

@@ -2,30 +2,21 @@
 * ---------------------------------------------------------------------------
 * boost_dcm.sp   Inductor current at switch turn-on
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vin_high=0.75 vref=1.2 vpump=3.6 vboost_hold=1.30
 
-* harvester cell and board at the high input
-vsrc    src    0      pwl(0 0 1u {vin_high})
-rsrc    src    board  0.5
-cboard  board  0      1u
-vmeas   board  vin    0
-
-* off-core inductor, Q 30 at 4 MHz
-lext    vin    lxl    4.7u
-rext    lxl    lx     3.9
+* harvester cell and board at the high input, off-core inductor
+xharvester vin    harvester start={vin_high} final={vin_high} step_at=1
+xinductor  vin    lx   inductor
 
 * boost rail held by a stiff source through the pump's input path
 vhold   hold   0      pwl(0 0 1u {vboost_hold})
 rhold   hold   vboost 2
 
-* chip clock at input-rail swing, 2 ns edges, 1 kOhm
-vphase  phase  0      pulse(0 1 20n 2n 2n 123n 250n)
-bclk    clkdrv 0      v = v(vin) * v(phase)
-rclk    clkdrv clk    1k
-
-* reference and the LDO rail for the bias
-vrefsrc refsrc 0      {vref}
-rref    refsrc vref   10k
+* clock, reference and the LDO rail for the bias
+xclock     vin    clk  clock
+xreference vref   reference level={vref}
 vpump   vpump  0      {vpump}
 
 * boost front end as in the macro, pulses never skipped
@@ -43,12 +34,12 @@ cw_lx    lx     0      2p
 rcmp    vddh   icmp   100k
 rota    vpump  iota   100k
 
-.save i(lext) v(xswitch.gate) v(vboost) v(lx)
+.save i(l.xinductor.lext) v(xswitch.gate) v(vboost) v(lx)
 
 .control
 set num_threads=1
-tran 0.5n 15u 0 2n
+tran 0.5n 10u 0 2n
 write boost_dcm.raw
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

@@ -3,38 +3,38 @@
 * chain.sp   Whole macro from cold start through an input step
 * ---------------------------------------------------------------------------
 .include ../cells/awalift.sp
+.include sources.inc
 .include chain_saves.inc
 
 .param vin_high=0.75 vref=1.2
 
-* harvester cell and board
-vsrc    src    0      pwl(0 0 1u {vdd} 60u {vdd} 61u {vin_high})
-rsrc    src    board  0.5
-cboard  board  0      1u
-vmeas   board  vin    0
+* solver
+* A relative tolerance of 2e-3 takes a third off the run's time points and
+* moved no figure of the chain at tt by more than 0.1 point or 11 mV.
+.options reltol=2e-3
 
-* off-core inductor, Q 30 at 4 MHz
-lext    vin    lxl    4.7u
-rext    lxl    lx     3.9
+* sources and load
+* The cold start settles by 40 us at slow_cold, so the input steps at 50 us,
+* after the 10 us window at vdd, and the window at vin_high ends the run.
+xharvester vin   harvester start={vdd} final={vin_high} step_at=50u
+xinductor  vin   lx   inductor
+xclock     vin   clk  clock
+xreference vref  reference level={vref}
 
-* chip clock at input-rail swing, 2 ns edges, 1 kOhm
-vphase  phase  0      pulse(0 1 20n 2n 2n 123n 250n)
-bclk    clkdrv 0      v = v(vin) * v(phase)
-rclk    clkdrv clk    1k
+xdut       vin lx clk vref vout 0 awalift
+rload      vout  0    10k
 
-* reference
-vrefsrc refsrc 0      {vref}
-rref    refsrc vref   10k
-
-xdut    vin lx clk vref vout 0 awalift
-rload   vout   0      10k
-
-.save v(vin) i(vmeas) i(lext) v(lx) v(vout) v(xdut.vboost) v(xdut.vpump) v(xdut.vddh) v(xdut.vcasc) v(xdut.pulse)
+.save v(vin) i(v.xharvester.vmeas) i(l.xinductor.lext) v(lx) v(vout) v(xdut.vboost) v(xdut.vpump) v(xdut.vddh)
++ v(xdut.vcasc) v(xdut.pulse)
+.save @q.xdut.xsub_rectifier.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_rectifier.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_cascode_a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_cascode_a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_cascode_b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_cascode_b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_precharge.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_precharge.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
 
 .control
 set num_threads=1
-tran 0.5n 100u 0 2n
+tran 0.5n 65u 0 2n
 write chain.raw
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

@@ -3,37 +3,25 @@
 * cold_start_cycles.sp   First eight microseconds of a cold start
 * ---------------------------------------------------------------------------
 .include ../cells/awalift.sp
+.include sources.inc
 
 .param vin_high=0.75 vref=1.2
 
-* harvester cell and board
-vsrc    src    0      pwl(0 0 1u {vdd})
-rsrc    src    board  0.5
-cboard  board  0      1u
-vmeas   board  vin    0
-
-* off-core inductor, Q 30 at 4 MHz
-lext    vin    lxl    4.7u
-rext    lxl    lx     3.9
-
-* chip clock at input-rail swing, 2 ns edges, 1 kOhm
-vphase  phase  0      pulse(0 1 20n 2n 2n 123n 250n)
-bclk    clkdrv 0      v = v(vin) * v(phase)
-rclk    clkdrv clk    1k
-
-* reference
-vrefsrc refsrc 0      {vref}
-rref    refsrc vref   10k
+* sources and load
+xharvester vin   harvester start={vdd} final={vdd} step_at=1
+xinductor  vin   lx   inductor
+xclock     vin   clk  clock
+xreference vref  reference level={vref}
 
 xdut    vin lx clk vref vout 0 awalift
 rload   vout   0      10k
 
-.save i(lext) v(xdut.xswitch.gate) v(xdut.vcasc) v(xdut.vboost) v(xdut.vddh) v(xdut.run)
+.save i(l.xinductor.lext) v(xdut.xswitch.gate) v(xdut.vcasc) v(xdut.vboost) v(xdut.vddh) v(xdut.run)
 
 .control
 set num_threads=1
 tran 0.5n 8u 0 2n
 write cold_start_cycles.raw
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

@@ -2,6 +2,8 @@
 * ---------------------------------------------------------------------------
 * ldo_ac.sp   Regulator loop gain and phase margin
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vref=1.2 vboost=1.40 vpump=3.6
 .param break_henry=1n break_farad=1f load_ohms=10k
 
@@ -12,8 +14,7 @@ xpumpcap vpump  0      pump_cap
 
 * clock-path rail, reference and bias
 vddh     vddh   0      {vboost}
-vrefsrc  refsrc 0      {vref}
-rref     refsrc vref   10k
+xreference vref reference level={vref}
 xbias    vref vddh vpump icmp izcd iota 0 bias
 rcmp     vddh   icmp   100k
 rzcd     vddh   izcd   10k
@@ -256,6 +257,6 @@ meas ac cross_divider when gain=0 fall=1
 meas ac phase_divider find phase at=cross_divider
 let pm_divider_deg = 180 + phase_divider
 print pm_divider_deg
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

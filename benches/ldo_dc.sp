@@ -2,6 +2,8 @@
 * ---------------------------------------------------------------------------
 * ldo_dc.sp   Regulated output at one pump level
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vin_high=0.75 vref=1.2 vboost=1.40 vpump=3.6
 
 * pump as a source behind its output resistance
@@ -11,8 +13,7 @@ xpumpcap vpump  0      pump_cap
 
 * clock-path rail and reference
 vddh     vddh   0      {vboost}
-vrefsrc  refsrc 0      {vref}
-rref     refsrc vref   10k
+xreference vref reference level={vref}
 
 xbias    vref vddh vpump icmp izcd iota 0 bias
 xldo     vpump vref iota fb vout 0 ldo
@@ -28,6 +29,6 @@ set num_threads=1
 save v(vout) v(vpump)
 tran 10n 40u 0 50n
 meas tran vout_v avg v(vout) from=35u to=40u
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

@@ -2,6 +2,8 @@
 * ---------------------------------------------------------------------------
 * ldo_line.sp   Regulation from a falling pump rail
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vref=1.2 vboost=1.40
 
 * pump rail, up to 4.8 V, then down to 2.7 V at the node under full load
@@ -11,8 +13,7 @@ xpumpcap vpump  0      pump_cap
 
 * clock-path rail, reference and bias
 vddh     vddh   0      {vboost}
-vrefsrc  refsrc 0      {vref}
-rref     refsrc vref   10k
+xreference vref reference level={vref}
 xbias    vref vddh vpump icmp izcd iota 0 bias
 rcmp     vddh   icmp   100k
 rzcd     vddh   izcd   10k
@@ -31,6 +32,6 @@ meas tran vout_min_v min v(vout) from=40u to=140u
 meas tran vout_max_v max v(vout) from=40u to=140u
 meas tran gate_min_v min v(xldo.gate) from=40u to=140u
 meas tran gate_max_v max v(xldo.gate) from=40u to=140u
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

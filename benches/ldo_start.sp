@@ -2,6 +2,8 @@
 * ---------------------------------------------------------------------------
 * ldo_start.sp   Output peak while the pump comes up
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vref=1.2 vboost=1.40 vpump=3.6 load_ohms=10k
 
 * pump rail ramped behind its output resistance
@@ -11,8 +13,7 @@ xpumpcap vpump  0      pump_cap
 
 * clock-path rail, reference and bias
 vddh     vddh   0      pwl(0 0 2u {vboost})
-vrefsrc  refsrc 0      {vref}
-rref     refsrc vref   10k
+xreference vref reference level={vref}
 xbias    vref vddh vpump icmp izcd iota 0 bias
 rcmp     vddh   icmp   100k
 rzcd     vddh   izcd   10k
@@ -27,6 +28,6 @@ save v(vout) v(vpump)
 tran 20n 80u 0 100n
 meas tran vout_peak_v max v(vout)
 meas tran vout_end_v avg v(vout) from=70u to=80u
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

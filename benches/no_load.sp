@@ -3,37 +3,34 @@
 * no_load.sp   Whole macro with no load beyond its divider
 * ---------------------------------------------------------------------------
 .include ../cells/awalift.sp
+.include sources.inc
 .include chain_saves.inc
 
 .param vin_high=0.75 vref=1.2
 
-* harvester cell and board
-vsrc    src    0      pwl(0 0 1u {vdd} 70u {vdd} 71u {vin_high})
-rsrc    src    board  0.5
-cboard  board  0      1u
-vmeas   board  vin    0
+* solver
+* A relative tolerance of 2e-3 takes a third off the run's time points and
+* moved no figure of the chain at tt by more than 0.1 point or 11 mV.
+.options reltol=2e-3
 
-* off-core inductor, Q 30 at 4 MHz
-lext    vin    lxl    4.7u
-rext    lxl    lx     3.9
+* sources
+* About 0.4 pulses/us reach the boost rail at no load, so the power window
+* from 28 to 60 us holds the ten pulses it needs. The pulses at vin_high that
+* follow are the largest the boost rail takes.
+xharvester vin   harvester start={vdd} final={vin_high} step_at=60u
+xinductor  vin   lx   inductor
+xclock     vin   clk  clock
+xreference vref  reference level={vref}
 
-* chip clock at input-rail swing, 2 ns edges, 1 kOhm
-vphase  phase  0      pulse(0 1 20n 2n 2n 123n 250n)
-bclk    clkdrv 0      v = v(vin) * v(phase)
-rclk    clkdrv clk    1k
+xdut       vin lx clk vref vout 0 awalift
 
-* reference
-vrefsrc refsrc 0      {vref}
-rref    refsrc vref   10k
-
-xdut    vin lx clk vref vout 0 awalift
-
-.save v(vin) i(vmeas) i(lext) v(lx) v(vout) v(xdut.vboost) v(xdut.vpump) v(xdut.vddh) v(xdut.vcasc) v(xdut.pulse)
+.save v(vin) i(v.xharvester.vmeas) i(l.xinductor.lext) v(lx) v(vout) v(xdut.vboost) v(xdut.vpump) v(xdut.vddh)
++ v(xdut.vcasc) v(xdut.pulse)
 
 .control
 set num_threads=1
-tran 0.5n 85u 0 2n
+tran 0.5n 70u 0 2n
 write no_load.raw
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

@@ -2,24 +2,19 @@
 * ---------------------------------------------------------------------------
 * selector.sp   VDDH through the handover from VIN to VBOOST
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vin_high=0.75 vref=1.2 vpump=3.6 ramp_us=2
 
 * input rail and boost rail ramp from 0 to 1.6 V
-vsrc    src    0      {vdd}
-rsrc    src    vin    0.5
-cboard  vin    0      1u
+xharvester vin harvester initial={vdd} start={vdd} final={vdd} step_at=1
 vboost  bsrc   0      pwl(0 0 2u 0 {2u + ramp_us * 1u} 1.6)
 rboost  bsrc   vboost 2
 cboost  vboost 0      10n
 
-* chip clock at input-rail swing
-vphase  phase  0      pulse(0 1 20n 2n 2n 123n 250n)
-bclk    clkdrv 0      v = v(vin) * v(phase)
-rclk    clkdrv clk    1k
-
-* reference and bias
-vrefsrc refsrc 0      {vref}
-rref    refsrc vref   10k
+* clock, reference and bias rail
+xclock     vin    clk  clock
+xreference vref   reference level={vref}
 vpump   vpump  0      {vpump}
 
 * VDDH loads as in the macro
@@ -49,6 +44,6 @@ meas tran sag_boost_v max gap_boost from=$&after_handover
 meas tran run_at_v find v(vboost) at=t_run
 let sag_mv = 500 * (sag_vin_v + sag_boost_v + abs(sag_vin_v - sag_boost_v))
 print sag_mv
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end

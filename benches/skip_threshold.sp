@@ -1,23 +1,24 @@
-* Skip comparator thresholds on a slow boost-rail triangle
+* Skip comparator thresholds on a boost-rail triangle
 * ---------------------------------------------------------------------------
 * skip_threshold.sp   Pulse-skip thresholds with the clock path running
 * ---------------------------------------------------------------------------
+.include sources.inc
+
 .param vin_high=0.75 vref=1.2 vpump=3.6
 
 * input rail and boost rail triangle
-vin     vin    0      {vdd}
-vboost  bsrc   0      pwl(0 0 2u 1.25 10u 1.25 30u 1.55 50u 1.25)
-rboost  bsrc   vboost 0.2
+* The rail moves at 15 mV/us between 1.365 and 1.455 V, where the thresholds
+* lie, so the once-a-cycle decision reads within 4 mV. Outside that band it
+* moves four times as fast and still passes both limits of the rows, 1.30 and
+* 1.50 V, where a threshold far off would read a little pessimistic.
+xharvester vin    harvester initial={vdd} start={vdd} final={vdd} step_at=1
+vboost     bsrc   0    pwl(0 0 1u 1.30 3u 1.30 4u 1.365 10u 1.455 11u 1.52 12u 1.455 18u 1.365 19u 1.28 19.5u 1.28)
+rboost     bsrc   vboost 0.2
 
-* chip clock at input-rail swing
-vphase  phase  0      pulse(0 1 20n 2n 2n 123n 250n)
-bclk    clkdrv 0      v = v(vin) * v(phase)
-rclk    clkdrv clk    1k
-
-* reference and the LDO rail for the bias
-vrefsrc refsrc 0      {vref}
-rref    refsrc vref   10k
-vpump   vpump  0      {vpump}
+* clock, reference and the LDO rail for the bias
+xclock     vin    clk  clock
+xreference vref   reference level={vref}
+vpump      vpump  0    {vpump}
 
 * blocks as in the macro
 xselect vin vboost vddh run 0                 supply_select
@@ -33,11 +34,11 @@ rota    vpump  iota   100k
 .control
 set num_threads=1
 save v(vboost) v(skip) v(vddh)
-tran 1n 50u 0 5n
-meas tran t_rise when v(skip)=0.65 rise=1 from=10u
-meas tran t_fall when v(skip)=0.65 fall=1 from=30u
+tran 1n 19.5u 0 5n
+meas tran t_rise when v(skip)=0.65 rise=1 from=3u
+meas tran t_fall when v(skip)=0.65 fall=1 from=11u
 meas tran rise_v find v(vboost) at=t_rise
 meas tran fall_v find v(vboost) at=t_fall
-shell sh $ROOT/benches/cputime.sh
+rusage totalcputime
 .endc
 .end
