@@ -8,38 +8,41 @@
 * ---------------------------------------------------------------------------
 
 * done inverter
-xdonp  doneb DONE VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3x the nfet, pfet is slow at 0.6 V
-xdonn  doneb DONE GND  GND   sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xdonp  doneb DONE VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about the L 0.35 nfet's current below threshold
+xdonn  doneb DONE GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 
 * enable = not SKIP and DONE
 xenp1  enx   SKIP  VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the inverter pfet
 xenp2  en    doneb enx  VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the inverter pfet
-xenn1  en    SKIP  GND  GND  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
-xenn2  en    doneb GND  GND  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xenn1  en    SKIP  GND  GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
+xenn2  en    doneb GND  GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 
 * complements
-xenbp  enb   en  VDDH VDDH   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3x the nfet
-xenbn  enb   en  GND  GND    sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xenbp  enb   en  VDDH VDDH   sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about the L 0.35 nfet's current below threshold
+xenbn  enb   en  GND  GND    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 xphbp  ph1b  PH1 VDDH VDDH   sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the switch turn-off delay at 0.6 V
-xphbn  ph1b  PH1 GND  GND    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 8 um of shifter
+xphbn  ph1b  PH1 GND  GND    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 6 um at L 0.35 drives the shifter and both latch stacks
 
 * latch, transparent while PH1 is low
+* ph1b drives the upper device of the set and reset stacks. At the bottom it
+* left the stack node floating at ground, and each fall pulled that node to
+* -0.45 V, the worst 1.8 V stress of the chain.
 xsp1   setn  en   VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
 xsp2   setn  ph1b VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
-xsn1   setn  en   sx   GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
-xsn2   sx    ph1b GND  GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
+xsn1   setn  ph1b sx   GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
+xsn2   sx    en   GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xrp1   rstn  enb  VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
 xrp2   rstn  ph1b VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
-xrn1   rstn  enb  rx   GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
-xrn2   rx    ph1b GND  GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
+xrn1   rstn  ph1b rx   GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
+xrn2   rx    enb  GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xqp1   q     setn VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
 xqp2   q     qb   VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
-xqn1   q     setn qx   GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
-xqn2   qx    qb   GND  GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
+xqn1   q     setn qx   GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
+xqn2   qx    qb   GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xqbp1  qb    rstn VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
 xqbp2  qb    q    VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
-xqbn1  qb    rstn qbx  GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
-xqbn2  qbx   q    GND  GND   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
+xqbn1  qb    rstn qbx  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
+xqbn2  qbx   q    GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 
 * ---------------------------------------------------------------------------
 * Gate driver

@@ -73,4 +73,26 @@ xoutb    topb     gatea    vcasc    vcasc    sky130_fd_pr__pfet_01v8_lvt w=2  l=
 xresmos  gnd      vcasc    gnd      gnd      sky130_fd_pr__nfet_01v8     w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58 m=150 $ 116 pF in inversion at 1.1 V and above
 xresmim  vcasc    gnd                        sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                     m=150 $ 30 pF over the MOS capacitor
 
+* ---------------------------------------------------------------------------
+* Start-up pre-charge
+* ---------------------------------------------------------------------------
+
+* A pfet from VIN fills the reservoir during the input ramp, so the doubler
+* starts near VIN instead of from zero. The sense inverter runs on VIN and
+* reads VCASC, so the pfet gate is tied to VCASC once VCASC passes the trip,
+* before VCASC exceeds VIN. The pfet then never returns charge to VIN.
+
+* sense, trip near 0.75 VIN
+xsensep  sense    vcasc    vin      vin      sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ strong side, raises the trip to 0.41 V at 0.55 V, ss, 0 C
+xsensen  sense    vcasc    gnd      gnd      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42        $ long and weak, switches once per start
+
+* hold, on VCASC
+xholdp   hold     sense    vcasc    vcasc    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58        $ ties the pre-charge gate to VCASC once the sense falls
+xholdn   hold     sense    gnd      gnd      sky130_fd_pr__nfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58        $ small logic
+
+* pre-charge switch, n-well on VCASC
+* Its p+ on VIN forward-biases the well while VCASC is below VIN, like the
+* output pfets, and the top level carries its substrate PNP.
+xpre     vcasc    hold     vin      vcasc    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=30 $ 60 um, VCASC at 0.45 V by 2.3 us from 0.55 V, ss, 0 C
+
 .ends cascode_bias
