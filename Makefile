@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := $(wildcard cells/*.sp)
 
-.PHONY: all check test signoff saves cputime pending plots clean $(BENCHES)
+.PHONY: all check test signoff saves cputime pending drawable plots crossings stress-mismatch layout extract layout_png clean $(BENCHES)
 
 all: check
 
@@ -32,13 +32,24 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; \
+# The configurations run side by side, so that the drawn pump's DRC, which
+# runs on one thread for about five minutes, overlaps the simulations. The
+# whole macro takes every core and each other configuration one more.
+CORES := $(shell nproc)
+
+signoff: extract
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    echo "=== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    if [ $$name = awalift ]; then cores=$(CORES); else cores=1; fi; \
+	    $(SIGNOFF) run $$config -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(MAKE) --no-print-directory cputime pending; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	$(MAKE) --no-print-directory cputime || status=1; \
+	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
 cputime:
@@ -46,6 +57,40 @@ cputime:
 
 pending:
 	@echo "=== signoff/pending"; cat signoff/pending
+
+# every kit device size against the limits of the kit's Magic generators
+drawable:
+	$(PYTHON) -m awalift.drawable $(CELLS)
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# The GDS is rebuilt every time, in about two seconds, so that a changed copy
+# of the script (a planted fault) never meets a stale GDS. Magic carries on
+# after a script error, so the log is checked as well as the file.
+
+PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pump.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pump.tcl < /dev/null > build/layout/pump.log 2>&1
+	@if grep -q "^Error" build/layout/pump.log || [ ! -s build/layout/pump.gds ]; then \
+	    grep -A3 "^Error" build/layout/pump.log; echo "layout/pump.tcl failed, see build/layout/pump.log"; exit 1; fi
+
+# Magic writes one device a finger, ten times the schematic's count, which
+# triples the pump's simulation time. The fingers are merged back, and the
+# sign-off checks that the merged netlist still matches the schematic.
+extract: layout
+	$(SIGNOFF) extract signoff/pump.toml pump -D merged=
+	$(PYTHON) -m awalift.extracted build/extracted/pump.spice build/extracted/pump_merged.spice
+
+# picture of the drawn pump for the documents
+layout_png: layout
+	$(KLAYOUT) -zz -r layout/pump_png.py -rd gds=build/layout/pump.gds -rd png=doc/pump_layout.png
 
 # ---------------------------------------------------------------------------
 # Single benches while designing
@@ -56,11 +101,44 @@ CORNER ?= tt
 BENCHES := chain no_load ldo_ac ldo_dc skip_threshold pump_drive cold_start_cycles boost_dcm selector \
            ldo_line ldo_start pump_load
 
-$(BENCHES): saves
+$(BENCHES): saves extract
 	$(SIGNOFF) sim signoff/awalift.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# ---------------------------------------------------------------------------
+# Outside CI. The table is written from whatever the run measured, misses too,
+# and the target then fails.
+
+CROSSINGS      := signoff/records/ranges.toml
+CROSSING_CORES ?= 2
+
+crossings:
+	@status=0; \
+	$(SIGNOFF) run $(CROSSINGS) -j $(CROSSING_CORES) --out build/crossings || status=1; \
+	$(PYTHON) -m awalift.crossings $(CROSSINGS) build/crossings doc/crossings.rst || status=1; \
+	$(PYTHON) -m awalift.cputime build/crossings; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# No-load stress with mismatch
+# ---------------------------------------------------------------------------
+# Outside CI: thirty no-load runs at fast_hot on the extracted pump, about
+# 40 minutes on six cores. The record is written failures and all.
+
+STRESS_MISMATCH := signoff/records/stress_mismatch.toml
+RECORD_CORES    ?= 6
+
+stress-mismatch: extract
+	@status=0; \
+	$(SIGNOFF) run $(STRESS_MISMATCH) -j $(RECORD_CORES) --out build/stress_mismatch || status=1; \
+	$(PYTHON) -m awalift.mismatch $(STRESS_MISMATCH) build/stress_mismatch doc/stress_mismatch.rst \
+	    "Awalift no-load stress with mismatch" || status=1; \
+	$(PYTHON) -m awalift.cputime build/stress_mismatch; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Plots for the documents
