@@ -114,8 +114,8 @@ def _where(text, corners):
     return corner, tuple(sorted(point))
 
 
-def read_values(run_folder, corners, rows):
-    """{(row, corner, point): value} from spec/values.csv, and the netlists it names."""
+def value_lines(run_folder):
+    """(path, line number, row, where, value, unit, netlist) of every line of spec/values.csv."""
     path = pathlib.Path(run_folder) / "spec" / "values.csv"
     try:
         lines = path.read_text().splitlines()
@@ -124,22 +124,28 @@ def read_values(run_folder, corners, rows):
     table = list(csv.reader(lines))
     if not table or table[0] != HEADER:
         raise CrossingsError(f"{path} does not start with the header {','.join(HEADER)}")
-    units = {row["name"]: row.get("unit", "") for row in rows}
-    values, netlists = {}, set()
     for number, fields in enumerate(table[1:], 2):
         if len(fields) != len(HEADER):
             raise CrossingsError(f"{path} line {number}: {len(fields)} fields, not {len(HEADER)}")
         name, where, text, unit, netlist = fields
-        if name not in units:
-            raise CrossingsError(f"{path} line {number}: row {name} is not in the configuration")
-        if unit != units[name]:
-            raise CrossingsError(f"{path} line {number}: unit {unit!r}, not {units[name]!r}")
         try:
             value = float(text)
         except ValueError:
             raise CrossingsError(f"{path} line {number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise CrossingsError(f"{path} line {number}: value {text!r} is not finite")
+        yield path, number, name, where, value, unit, netlist
+
+
+def read_values(run_folder, corners, rows):
+    """{(row, corner, point): value} from spec/values.csv, and the netlists it names."""
+    units = {row["name"]: row.get("unit", "") for row in rows}
+    values, netlists = {}, set()
+    for path, number, name, where, value, unit, netlist in value_lines(run_folder):
+        if name not in units:
+            raise CrossingsError(f"{path} line {number}: row {name} is not in the configuration")
+        if unit != units[name]:
+            raise CrossingsError(f"{path} line {number}: unit {unit!r}, not {units[name]!r}")
         corner, point = _where(where, corners)
         key = (name, corner, point)
         if key in values:

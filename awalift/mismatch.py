@@ -3,17 +3,15 @@
 # ---------------------------------------------------------------------------
 """python3 -m awalift.mismatch CONFIG RUN_FOLDER OUTPUT TITLE"""
 
-import csv
 import pathlib
 import re
 import statistics
 import sys
 import tomllib
 
-from .crossings import CrossingsError, list_table, limit_text, read_report, within
+from .crossings import CrossingsError, limit_text, list_table, read_report, value_lines, within
 
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class MismatchError(Exception):
@@ -33,33 +31,19 @@ def sampled_rows(config):
 
 def read_samples(run_folder, rows):
     """{row name: {(corner, sample): value}} and the netlists named, from spec/values.csv."""
-    path = pathlib.Path(run_folder) / "spec" / "values.csv"
-    try:
-        table = list(csv.reader(path.read_text().splitlines()))
-    except OSError as error:
-        raise MismatchError(f"cannot read {path}: {error.strerror}") from None
-    if not table or table[0] != HEADER:
-        raise MismatchError(f"{path} does not start with the header {','.join(HEADER)}")
     units = {row["name"]: row.get("unit", "") for row in rows}
     values, netlists = {name: {} for name in units}, set()
-    for number, fields in enumerate(table[1:], 2):
-        if len(fields) != len(HEADER):
-            raise MismatchError(f"{path} line {number}: {len(fields)} fields, not {len(HEADER)}")
-        name, where, text, unit, netlist = fields
+    for path, number, name, where, value, unit, netlist in value_lines(run_folder):
         if name not in units:
             continue
         found = WHERE.match(where)
         if not found or unit != units[name]:
             raise MismatchError(f"{path} line {number}: {where!r} in {unit!r} is no sample of {name}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MismatchError(f"{path} line {number}: value {text!r} is not a number") from None
         values[name][(found.group(1), int(found.group(2)))] = value
         netlists.add(netlist)
     for row in rows:
         if len(values[row["name"]]) != row["samples"]:
-            raise MismatchError(f"{path} holds {len(values[row['name']])} samples of {row['name']}, not {row['samples']}")
+            raise MismatchError(f"values.csv of {run_folder} holds {len(values[row['name']])} samples of {row['name']}, not {row['samples']}")
     return values, netlists
 
 
