@@ -65,3 +65,11 @@ def test_missing_run_fails(tmp_path, capsys):
     config, _, output = _run(tmp_path, (1.70, 1.75, 1.80))
     assert mismatch.main(["mismatch", config, str(tmp_path / "none"), output, "Stress with mismatch"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_drawn_cells_are_named(tmp_path):
+    config, run, output = _run(tmp_path, (1.70, 1.75, 1.80))
+    assert mismatch.drawn_cells(config) == []
+    (tmp_path / "record.toml").write_text(CONFIG + '\n[[cell]]\nname = "pump"\nlayout = "pump.gds"\n')
+    assert mismatch.main(["mismatch", config, run, output, "Stress with mismatch"]) == 0
+    assert "with pump extracted from its layout" in open(output).read()
