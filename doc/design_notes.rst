@@ -19,6 +19,9 @@ Each note below is a failure that was met while the blocks were designed and joi
 6. **The VIN-side selector switch leaked 13 to 14 µA from VBOOST into VIN at fast_hot.** It is now a stack of two 200 µm devices.
 7. **The selector could power up with VDDH near 0.2 V and its logic undefined.** A start-up inverter powered from VIN and keyed by the detector holds the VIN switch on and the VBOOST switch off until VBOOST is seen.
 8. **VDDH cannot stay within 0.1 V of max(VIN, VBOOST) through the handover.** The detector keeps VDDH on VIN until VBOOST exceeds VIN by about 0.25 V, so just before the handover VDDH lies below VBOOST by that margin. The check was therefore set against the rail in use: VIN before RUN and VBOOST from 100 ns after it (38 mV worst at slow_cold).
+9. **The cold-start bench counted one missed cycle at ss, 0 °C with low passives, where every cycle had its pulse.** The count was the window length in periods, rounded, less the whole pulses inside it, so a pulse that began 1 ns before the window end was counted as missed. Missed cycles are now found from the spacing of the turn-ons (a gap of n periods holds n − 1 missed cycles) and counted where they fall inside the window.
+10. **The cold-start bench gave no figure at ss, 70 °C and at ff, 70 °C with a 1.30 V boost rail.** VDDH left VIN at 5.1 and 4.5 µs, so fewer than four periods lay between the window start at 4 µs and the handover cycle. The window on VIN now starts four periods before the handover cycle where that is earlier than 4 µs, and is unchanged at slow_cold, where the handover comes near 7.6 µs.
+11. **The selector bench read 126 to 366 mV of sag at every crossing corner, and 371 mV at slow_cold.** Since the bench took the shared harvester source, its input ramps from zero over 1 µs, and VDDH lags VIN at the end of that ramp (up to 0.37 V at 1.25 µs) while the sag is measured from 0.5 µs. The sag around the handover stays at 12 to 43 mV. The selector was not changed. The bench must start its measurement after the input ramp, or hold the input as before, and the row stays open until then.
 
 2 Cascode bias
 ==============
@@ -27,6 +30,7 @@ Each note below is a failure that was met while the blocks were designed and joi
 2. **VCASC sagged below 1.1 V once the switch driver ran from it.** The driver takes about 3 pC a pulse, 10 to 23 µA, and the 12.8 pF doubler had an output resistance near 20 kOhm. The flying capacitors are 72 pF and the reservoir 146 pF.
 3. **The larger doubler stuck near 0.3 V at a cold start.** With a large reservoir the output pfets clamp the loaded top plates, so the opposite charging nfet never gets gate drive. All switch gates now come from a separate, unloaded gate doubler that shares the bottom plates.
 4. **The cycle minimum of VCASC is set by the fall of LX, not by the average load.** LX falling drags VCASC through the 7 mm cascode's channel capacitance. The reservoir was sized for that dip (45 to 62 mV).
+5. **VCASC rose too slowly for a cold start from 0.55 V.** At slow_cold the doubler starts from zero once VIN has ramped, and with every switch below threshold VCASC was only 0.53 V at 4 µs, which kept the switch gate under the 0.5 V that the cold-start rows count. In runs on a copy of the bench, doubling the gate capacitors, the charging switches or the output switches raised VCASC at 4 µs by 17 to 39 mV, four times wider gate-doubler switches lowered it by 43 mV, and series pfets that kept the bottom plates from being high together weakened the plate drive and made it worse. None of these was kept. A 60 µm pfet now fills the reservoir from VIN while VCASC is below the trip of a sense inverter on VIN (0.41 V at 0.55 V, ss, 0 °C), and a hold inverter on VCASC then ties the pfet's gate to VCASC, so the pfet is off before VCASC passes VIN and never returns charge to VIN. VCASC now reaches 0.45 V by 2.3 µs instead of 3.6 µs, and 0.64 V at 4 µs. Together with note 3.8 the cold start from 0.55 V at slow_cold gives a shortest switch pulse of 150.2 ns and no missed cycle, and the one from 0.60 V gives 102.6 ns, no missed cycle and a first-pulse peak of 12.7 mA (``signoff sim``, bench cold_start_cycles at slow_cold, schematic). Over ten mismatch samples from 0.60 V the shortest pulse was 98.8 to 122.5 ns and the longest gap 250.8 to 253.6 ns. The pfet's p+ on VIN forward-biases its well while VCASC is below VIN, so its substrate PNP (17.4 µm²) is placed in the top level with the others. In a copy of the cold-start bench at slow_cold its collector took 0.23 pC in the first 8 µs, of which 0.002 pC was injected.
 
 3 Boost switch, rectifier and skip comparator
 =============================================
@@ -37,12 +41,15 @@ Each note below is a failure that was met while the blocks were designed and joi
 4. **The zero-current detector node dipped to -0.34 V at each switch edge**, through a well tied to LX. The well moved to VBOOST.
 5. **The comparator offset sigma was 15 mV** from 2 µm lvt loads. The loads are now 16 µm stacks of L 0.35 µm devices, which also stops the second stage sticking high through leakage at fast_hot.
 6. **A floating PMOS stack node showed -0.54 V.** Trapezoidal integration rings on such nodes. Every run uses gear integration, and the first whole-chain run, made with trapezoidal integration, showed a 7.7 V spike on a logic stack node for the same reason.
+7. **The substrate PNP of the rectifier was in no run.** The rectifier PMOS drain (p+ on LX) in its n-well on VBOOST over the grounded substrate is a vertical PNP, and the kit's MOS models carry only the drain junction to the well, so the current that a start-up or a dead time sends to the substrate was not seen. The output pfets of cascode_bias form the same device with their top-plate drains as emitter and VCASC as base. The kit's pnp_05v5 is now placed in the top level beside the wire loads, in W0p68L0p68 emitter units over the p+ area (1453 µm² on LX, 28 µm² on each top plate), together with the deep n-well of the rectifier's NMOS diode, which must be tied to LX because on VBOOST its own junction would be forward-biased like the diode. In the chain run at slow_cold on the schematic (``signoff sim``, bench chain) the collectors took 0.056 nC up to the cold-start settling time of 35.1 µs. Of that, 0.033 nC was injected by the rectifier's PNP and the rest charged the well-to-substrate junctions. The cascode_bias PNPs injected nothing measurable. The same run gave an output of 2.398 V, 39.1 % efficiency and 1.825 V of 1.8 V device stress.
+8. **The enable latch of the switch did not set at a cold start from 0.55 V.** With VDDH at 0.55 V at slow_cold, the L 0.15 nfets of the enable logic carried so little current that setn fell only to 0.15 V within half a period, and q lost to the latch's own pull-down on every PH1 until about 5 µs. Switch pulses therefore began near 4.6 µs and three cycles after 4 µs had none (shortest pulse 53.4 ns). Every nfet of the enable logic and the latch is now at L 0.35, with 4 µm in each series stack, and the PH1 inverter's nfet is 6 µm at L 0.35, so the latch sets by 3.5 µs. This change alone left one missed cycle from 0.55 V (shortest pulse 150.4 ns, longest gap 539 ns), because VCASC was still 0.52 V at 4 µs, and gave 102.6 ns with no missed cycle from 0.60 V (``signoff sim``, bench cold_start_cycles at slow_cold, schematic). Note 2.5 closes the rest. The wider stacks also coupled more charge onto their middle nodes, and with ph1b at the bottom of the set and reset stacks the node between the two devices was left at ground and pulled to -0.45 V when ph1b fell. In the chain this raised the worst 1.8 V stress from 1.835 to 1.859 V at slow_cold and from 1.711 to 1.783 V at fast_hot, both on xsn1. ph1b now drives the upper device of both stacks, so the node dips only when en falls at the same instant (97 dips in the chain at slow_cold against 172). Against the unchanged cells on the same netlist, with a later extraction of the pump, the chain then gives 1.805 against 1.830 V at slow_cold and 1.689 against 1.737 V at fast_hot (``signoff sim``, bench chain, schematic with the extracted pump, both sides run from the same deck).
 
 4 Pump
 ======
 
 1. **The pump could not hold 1.25 times its load at slow_cold.** The plan took the end-of-phase gate drive as VBOOST less I/(2fC), but stage 1 carries twice the load current, so its drive droops by 2I/(2fC), 0.44 V at 266 µA with 150 pF. With 100 and 200 µm switches VPUMP was 3.02 V at full load at slow_cold with low capacitors. Doubling the switches gave 3.18 V. Making stage 1's capacitors twice stage 2's at the same area was worse (3.04 V), because stage 2 then droops as much. At 1.25 times the load with the real clock path and low capacitors the pump gave 2.56 V, below the LDO's 2.78 V release. The flying capacitors went from 153 to 182 pF, which gives 2.87 V there.
 2. **Both plates low, or both high, drains the pump.** With PH1 and PH2 straight on the plates the dead time turns both PMOS on (charge leaves VPUMP) or both NMOS on (charge returns to VBOOST). The plate drivers follow a latch set by PH1 and reset by PH2, so the plates swap at the same instant.
+3. **The pump branch drive bench gave 0.02 V at ff, 0 °C with a 1.50 V boost rail.** The shortened bench starts from initial conditions on VPUMP and VOUT, but there the operating point fails gmin and source stepping, and the transient operating point that replaces it drops the initial conditions. The run then starts from zero, the LDO is released only near 10 µs, and VOUT is 2.18 V at the end of the 16 µs run. The 40 µs bench that ramps from zero gave 2.399 V at the same corner. Neither the pump nor the LDO was changed, and the row stays open until the bench reaches its operating point at that corner.
 
 5 LDO and bias
 ==============
@@ -53,6 +60,7 @@ Each note below is a failure that was met while the blocks were designed and joi
 4. **The pass gate floated after release** while the soft-start node was below the pair's threshold. The clamp lets go only once that node passes the threshold.
 5. **The hold came back during start-up at slow_cold** when VPUMP dipped to 2.07 V. The hysteresis was widened so the hold returns below 1.81 V.
 6. **The loop-gain bench landed in the hold state.** The hold latch gives the regulator a second DC solution with its pass gate shut, and the solver found it at slow_cold. The bench settles a start-up transient with the break network shorted, restarts the solver from its last point and prints the DC output at each load. The divider became a cell of its own so that the loop can be broken at the feedback gate, which draws no current.
+7. **The Miller and soft-start capacitors could not be drawn.** At 55 and 32 µm square they exceeded the 30 µm that the kit's MIM generator draws. They are now four units of 27.425 µm and two of 22.585 µm, whose model area (w + 0.15 µm)(l + 0.15 µm) adds up to that of the single square, so the capacitance is unchanged at typical. The units have more edge, so the corner's edge bias moves the Miller capacitance about 0.35 % further than it moved the single square (up with high capacitors, down with low). In ldo_ac on the schematic the phase margins moved by 0.17° at most (divider alone at slow_cold, 66.11 to 65.94°). At tt, ldo_ac, ldo_dc and ldo_line gave the same figures to the printed digits, and the ldo_start peak with the divider alone fell by 0.1 mV. A check of every kit device in the cells against the generators' limits (``make drawable``, also run by the tests) finds no other size that a generator refuses.
 
 6 Whole chain
 =============
@@ -61,3 +69,12 @@ Each note below is a failure that was met while the blocks were designed and joi
 2. **SKIP went high for one cycle at a VBOOST of 1.26 V in some mismatch samples.** The comparator never glitched. The gated latch behind it flipped when PH2 fell in 0.15 ns and the solver stepped across the edge into the other state. The latch is now a pass gate writing a 200 fF MIM node held by a weak keeper, which no single step can flip.
 3. **The first pulse after demagnetisation could start on +0.23 mA at slow_cold, 0.75 V input, VBOOST 1.50 V.** The damper from LX to VIN had its body at ground and 0.75 V of gate drive, so near LX = VIN it conducted about 1 µA and LX kept ringing into the next PH1. The damper is now two back-to-back g5v0d10v5 NMOS with the p-well on their shared source, in deep n-well, and PULSE pulls its gate down so it does not conduct across the switch. The current at turn-on is now reversed at every corner (-0.19 to -0.71 mA).
 4. **The switch pulse of the handover cycle is cut short.** At slow_cold, 0.60 V, the delay from CLK to PH1 is 114 ns while VDDH is VIN and 38 ns once VDDH has moved to VBOOST (0.84 to 1.0 V). When RUN rises inside a cycle, that cycle's pulse starts on the slow path and ends on the fast one, so it shrinks to between 33 and 91 ns with mismatch, and a cycle can be skipped just after it. Sizing the clock path cannot close a 75 ns delay difference across ten gates below threshold. A PH1 minimum-width timer held the handover pulse at 105 ns but kept PH1 at 150 ns while VDDH is VIN, which left current in the inductor at the next PH1, so it was not used. The cold-start rows hold the switch pulse while VDDH is VIN, and the longest gap between pulses through the handover, which stays within two cycles. A slower handover in supply_select is the next thing to try.
+
+7 Pump layout
+=============
+
+1. **The first extracted pump had VBOOST, vmid and GND on one net.** Neither deep n-well had been drawn. The kit's ring procedure reads the cursor box in internal units and the script worked in microns, so the procedure saw a box narrower than 3 µm, printed a warning and drew nothing, and both NMOS p-wells joined the substrate. The script now switches to internal units around that call, and LVS matches.
+2. **The well and source of xr1p were left open.** The latch rails were cut at a coordinate taken from a loop variable that a later loop had reused, so they stopped short of the last column. The rail end is now kept in its own variable.
+3. **Magic and KLayout found metal 3 at 0.27 µm from the latch rails (met3.2).** The NMOS drain links of the latch run 0.27 µm above the GND rail. The latch rails are 0.8 µm wide instead of 1.2 µm, which leaves 0.47 µm.
+4. **The extracted pump cost 6.6 points of efficiency.** The chain bench at tt gave 38.6 % on the schematic and 32.0 % with the extracted pump. Each row of the capacitor array carried one metal 5 top-plate track per phase across the whole width, so every track lay over the metal 4 top plates of the other phase for half the row. The extraction put 2.70 pF between n1a and n1b and 2.71 pF between n2a and n2b, and these pairs swing in antiphase by about 2.8 V at 4 MHz, which is about 170 µW for both stages. The top plates are now strapped down the columns, each of which holds one phase, with one metal 5 track for each stage. The straps leave the array over their own phase's bottom-plate bus onto a metal 4 bus for stage 2 and a metal 5 bus beyond it for stage 1. In the new extraction (``make extract``) n1a to n1b is 0.056 pF and n2a to n2b is 0.060 pF, while n1a to n2a and n1b to n2b, which move together, rose from 0.14 to 2.73 pF. The pump's area is unchanged at 574 350 µm². The chain bench at tt with the extracted pump (``signoff sim``) now gives 35.3 % efficiency, 2.4005 V output at 0.60 V input and a 26.5 µs cold start. The 2.8 pF from each bottom-plate bus to GND, about 45 µW for both as C V² f, is part of the gap that remains to the schematic.
+5. **The extracted pump still costs 3.4 points of efficiency and 179 µW at no load.** After the strap fix the chain bench at tt (``signoff sim``, same cells, pump schematic against extracted) gave 39.0 and 35.6 % efficiency, and the no_load bench 263 and 442 µW of input power against the specification's 500 µW. The pump alone, fed from a held 1.40 V rail with the divider as its only load, drew 142 µA as a schematic and 218 µA extracted, 107 µW more. Summing C ΔV² f over the extracted capacitors, with each plate swinging by VBOOST, accounts for 85 µW of that. The metal 3 bottom-plate buses over the substrate take 44 µW (2.86 and 2.79 pF to GND), the top plates 12 µW (0.4 pF each to GND) and the coupling between the two bottom-plate buses 11 µW (0.35 pF). These are the plates' own capacitance to the substrate and are the price of 0.57 mm² of flying capacitance, so the layout was kept and the extracted figures are the ones signed off.

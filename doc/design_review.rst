@@ -9,7 +9,7 @@ Awalift design review
 1 Result
 ========
 
-The plan was reviewed against the specification before design work. Each finding below is a failing case that was worked through from the plan's numbers, with its severity, the change that answers it and the run that covers it. Rows named in the last column are project rows of the sign-off configuration (``signoff/awalift.toml``) unless they are rows of the specification. A second review of the plan added findings 13 to 15.
+The plan was reviewed against the specification before design work. Each finding below is a failing case that was worked through from the plan's numbers, with its severity, the change that answers it and the run that covers it. Rows named in the last column are project rows of the sign-off configuration (``signoff/awalift.toml``) unless they are rows of the specification. A second review of the plan added findings 13 to 15, and a review of the first landing, which also ran a clean clone's CI on a second machine, added findings 16 to 19.
 
 The findings and their cover are listed in the following table.
 
@@ -46,7 +46,7 @@ The findings and their cover are listed in the following table.
      - With VDDH = VIN = 0.60 V at slow_cold every gate of the clock path is below threshold and the switch pulse shrinks or vanishes.
      - serious
      - Clock path sized for that case with every low-voltage nfet at L 0.35 µm, a level shifter with a current-mirror set branch, and the switch driven from VCASC through a level shifter.
-     - ``cold_start_gate_high``, ``cold_start_missed_cycles`` (slow_cold, 0.60 V, while VDDH is VIN); the 0.55 V case as stretch rows, still missed and listed as pending
+     - ``cold_start_gate_high``, ``cold_start_missed_cycles`` (slow_cold, 0.60 V, while VDDH is VIN); the 0.55 V case as stretch rows
    * - 6
      - Cross-coupled selector PMOS leave VDDH floating while VBOOST is within a threshold of VIN, so VDDH sags and pulses stop.
      - serious
@@ -80,13 +80,13 @@ The findings and their cover are listed in the following table.
    * - 12
      - The skip-threshold rows accept about ±90 mV and run at typical only, and the stress rows run without mismatch.
      - minor
-     - No change to the locked rows. A 30-sample no-load stress run at fast_hot is to be kept as a recorded make target.
-     - ``comparator_threshold_rise``, ``comparator_threshold_fall``
+     - No change to the locked rows. A 30-sample no-load stress run at fast_hot on the extracted pump is kept outside CI as the make target ``stress-mismatch``, whose result, misses included, is recorded in ``doc/stress_mismatch.rst``.
+     - ``comparator_threshold_rise``, ``comparator_threshold_fall``; ``make stress-mismatch``
    * - 13
      - At a cold start the rectifier PMOS body diode carries the inductor current, and on silicon its p+/n-well/substrate PNP sends most of it to ground, which ngspice does not show.
      - serious
-     - A 5 V NMOS in deep n-well, diode-connected from LX to VBOOST, carries the start-up and dead-time current so that the PMOS drain diode stays off. The parasitic PNP is not yet in any run, and that stays open in the pending list.
-     - ``cascode_first_pulses`` and ``cold_start`` show the start-up through the NMOS diode
+     - A 5 V NMOS in deep n-well, diode-connected from LX to VBOOST, carries the start-up and dead-time current so that the PMOS drain diode stays off, and its deep n-well is tied to LX. The kit's vertical PNPs under the rectifier drains and the cascode_bias output pfets, and the deep n-well junction, are estimated parasitics of the top level, so every whole-macro run carries them.
+     - ``cascode_first_pulses`` and ``cold_start`` show the start-up through the NMOS diode; the chain prints the charge that the PNP collectors take up to the cold-start settling time (``substrate_nc``, ``substrate_injected_nc``)
    * - 14
      - The demagnetisation interlock can hold the switch off for good at a cold start while its detector is unbiased, and no cold start is run with mismatch.
      - serious
@@ -97,3 +97,23 @@ The findings and their cover are listed in the following table.
      - serious
      - The pump was widened for slow_cold (finding 4). The crossing runs at ss, 0 °C with low capacitors are a configuration of their own.
      - ``signoff/crossings.toml``: ``pump_margin_low_caps``, ``pump_drive_low_caps``
+   * - 16
+     - The commit that passed CI in 32 minutes took 67.5 minutes on a second machine of the same kind and ended SIGNOFF FAIL, because every chain and no_load run passed its 25-minute limit. The extracted pump adds to every chain run.
+     - serious
+     - The chain covers 65 µs instead of 100 µs and no_load 70 µs instead of 85 µs. Block benches whose rows are not about start-up start from settled reservoirs (pump_drive, pump_load) or from a shorter ramp (skip_threshold, boost_dcm). The chain, no_load and pump_drive decks run at a relative tolerance of 2e-3, shown at tt to move no figure by more than 0.1 point or 11 mV. The extracted pump's fingers are merged back into one device each. Every bench has a time limit of at least four times its time on the machine that measured it, the three configurations run side by side, and CI prints the time of every run, longest first.
+     - the time table that CI prints; a clean-clone run of ``.ci/run``
+   * - 17
+     - The Miller capacitor (55 × 55 µm) and the soft-start capacitor (32 × 32 µm) of the LDO exceed the 30 × 30 µm that the kit's MIM generator draws, which no bench shows.
+     - minor
+     - Both are split into kit-size units of the same capacitance, and a check of every kit device of every cell against the generators' limits runs with the tests.
+     - ``make drawable`` and ``tests/test_drawable.py``; ``pm_10k``, ``pm_100k``, ``pm_divider``, ``ldo_start_peak`` rerun
+   * - 18
+     - With the deep n-well of the rectifier's NMOS diode on VBOOST, its p-well (at LX) to deep n-well junction is forward-biased by the same drop as the diode, and its vertical PNP sends the start-up current to the substrate.
+     - minor
+     - The deep n-well sits on LX, as the cell says beside the device, and its junction to the substrate is an estimated parasitic of the top level with the PNPs of finding 13.
+     - ``cold_start`` at slow_cold with the parasitics; ``substrate_nc``, ``substrate_injected_nc`` of the chain at every corner
+   * - 19
+     - The ring after demagnetisation might meet PH1 in its forward half with the boost rail between the two held levels of the rows, near the regulated 1.41 V.
+     - not shown
+     - No change. boost_dcm at tt with the rail held at 1.40 and 1.42 V gave −0.449 and −0.509 mA at switch turn-on (``signoff sim``, schematic), reversed like the two locked levels.
+     - ``dcm_turn_on_current`` (1.30 and 1.50 V, every corner)
