@@ -51,7 +51,11 @@ def test_window_past_the_run_fails():
 # Sum over the macro's PNPs
 # ---------------------------------------------------------------------------
 
-def _plot(folder, columns):
+def _plot(folder, columns, pnps=("xsub_rectifier", "xsub_cascode_a")):
+    """The raw file of a run, beside the deck as simulated with the named PNPs in the macro."""
+    lines = [f"{name} gnd vboost lx sky130_fd_pr__pnp_05v5_W0p68L0p68 m=60" for name in pnps]
+    deck = "\n".join(["* chain", ".subckt awalift lx vboost gnd", *lines, ".ends awalift", "xdut lx vboost 0 awalift", ".end", ""])
+    (folder / "run.sp").write_text(deck)
     rawfile.write(folder / "chain.raw", {"time": TIME} | columns)
     return raw.last(folder / "chain.raw")
 
@@ -66,20 +70,25 @@ def _pnps(reverse=False):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_sum_over_pnps_in_either_order(tmp_path, reverse):
-    collected, injected = post._substrate(_plot(tmp_path, _pnps(reverse)), 10e-6)
+    collected, injected = post._substrate(tmp_path, _plot(tmp_path, _pnps(reverse)), 10e-6)
     assert collected == pytest.approx(0.33, rel=1e-3)
     assert injected == pytest.approx(0.3295, rel=1e-3)
 
 
-def test_run_without_pnps_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="substrate PNP"):
-        post._substrate(_plot(tmp_path, {"v(vout)": numpy.zeros_like(TIME)}), 10e-6)
+def test_run_without_pnp_currents_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no collector current of 2 substrate PNPs"):
+        post._substrate(tmp_path, _plot(tmp_path, {"v(vout)": numpy.zeros_like(TIME)}), 10e-6)
+
+
+def test_netlist_without_pnps_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="netlist holds no substrate PNP"):
+        post._substrate(tmp_path, _plot(tmp_path, _pnps(), pnps=()), 10e-6)
 
 
 def test_pnp_without_well_charge_fails(tmp_path):
     columns = {f"i({RECTIFIER}[ic])": numpy.full_like(TIME, -30e-6)}
     with pytest.raises(raw.RawError, match="qbc"):
-        post._substrate(_plot(tmp_path, columns), 10e-6)
+        post._substrate(tmp_path, _plot(tmp_path, columns, pnps=("xsub_rectifier",)), 10e-6)
 
 
 # ---------------------------------------------------------------------------
