@@ -32,20 +32,24 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so that the drawn pump's DRC, which
-# runs on one thread for about five minutes, overlaps the simulations. The
-# whole macro takes every core and each other configuration one more.
-CORES := $(shell nproc)
+# The whole macro runs on every core but one, and the other configurations
+# run one after another on the last, so that the drawn pump's DRC, which
+# takes one thread for about five minutes, overlaps the simulations. Each
+# simulation keeps a core of its own, which the time table assumes.
+CORES  := $(shell nproc)
+MACRO  := signoff/awalift.toml
+OTHERS := $(filter-out $(MACRO),$(CONFIGS))
 
 signoff: extract
-	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    if [ $$name = awalift ]; then cores=$(CORES); else cores=1; fi; \
-	    $(SIGNOFF) run $$config -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	@mkdir -p build/logs; status=0; \
+	$(SIGNOFF) run $(MACRO) -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )) > build/logs/awalift.log 2>&1 & macro=$$!; \
+	others=0; \
+	for config in $(OTHERS); do \
+	    $(SIGNOFF) run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || others=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	wait $$macro || status=1; \
+	[ $$others = 0 ] || status=1; \
+	for config in $(MACRO) $(OTHERS); do \
 	    echo "=== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	$(MAKE) --no-print-directory cputime || status=1; \

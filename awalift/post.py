@@ -29,12 +29,12 @@ CHAIN = {
     "efficiency": (40e-6, 50e-6),
     "step_at": 50e-6,
 }
-NO_LOAD = {"power": (28e-6, 60e-6)}
+NO_LOAD = {"power": (28e-6, 50e-6)}
 INPUT_VOLTS = "vin"
 INPUT_AMPS = "i(v.xharvester.vmeas)"
 INDUCTOR_AMPS = "i(l.xinductor.lext)"
 COLD_START = {"cycles": (4e-6, 8e-6), "first": (0, 5e-6), "period": 250e-9, "gate_level": 0.5}
-DCM = {"cycles": (4e-6, 10e-6), "gate_level": 0.5}
+DCM = {"cycles": (4e-6, 8e-6), "gate_level": 0.5}
 SWITCH_GATE = "xdut.xswitch.gate"
 PNP = re.compile(r"sky130_fd_pr__pnp_")
 

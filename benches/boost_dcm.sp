@@ -38,7 +38,7 @@ rota    vpump  iota   100k
 
 .control
 set num_threads=1
-tran 0.5n 10u 0 2n
+tran 0.5n 8u 0 2n
 write boost_dcm.raw
 rusage totalcputime
 .endc

@@ -14,10 +14,10 @@
 .options reltol=2e-3
 
 * sources
-* About 0.4 pulses/us reach the boost rail at no load, so the power window
-* from 28 to 60 us holds the ten pulses it needs. The pulses at vin_high that
-* follow are the largest the boost rail takes.
-xharvester vin   harvester start={vdd} final={vin_high} step_at=60u
+* With the extracted pump 0.6 to 1.1 pulses/us reach the boost rail at no
+* load, so the power window from 28 to 50 us holds the ten pulses it needs.
+* The pulses at vin_high that follow are the largest the boost rail takes.
+xharvester vin   harvester start={vdd} final={vin_high} step_at=50u
 xinductor  vin   lx   inductor
 xclock     vin   clk  clock
 xreference vref  reference level={vref}
@@ -29,7 +29,7 @@ xdut       vin lx clk vref vout 0 awalift
 
 .control
 set num_threads=1
-tran 0.5n 70u 0 2n
+tran 0.5n 60u 0 2n
 write no_load.raw
 rusage totalcputime
 .endc

@@ -100,7 +100,7 @@ The findings and their cover are listed in the following table.
    * - 16
      - The commit that passed CI in 32 minutes took 67.5 minutes on a second machine of the same kind and ended SIGNOFF FAIL, because every chain and no_load run passed its 25-minute limit. The extracted pump adds to every chain run.
      - serious
-     - The chain covers 65 µs instead of 100 µs and no_load 70 µs instead of 85 µs. Block benches whose rows are not about start-up start from settled reservoirs (pump_drive, pump_load) or from a shorter ramp (skip_threshold, boost_dcm). The chain, no_load and pump_drive decks run at a relative tolerance of 2e-3, shown at tt to move no figure by more than 0.1 point or 11 mV. The extracted pump's fingers are merged back into one device each. Every bench has a time limit of at least four times its time on the machine that measured it, the three configurations run side by side, and CI prints the time of every run, longest first.
+     - The chain covers 65 µs instead of 100 µs and no_load 60 µs instead of 85 µs. Block benches whose rows are not about start-up start from settled reservoirs (pump_drive, pump_load) or from a shorter ramp (skip_threshold, boost_dcm). The chain, no_load and pump_drive decks run at a relative tolerance of 2e-3, shown at tt to move no figure by more than 0.1 point or 11 mV. The extracted pump's fingers are merged back into one device each. Every bench has a time limit of at least four times its time on the machine that measured it, the other configurations run beside the whole macro on a core of their own, and CI prints the time of every run, longest first.
      - the time table that CI prints; a clean-clone run of ``.ci/run``
    * - 17
      - The Miller capacitor (55 × 55 µm) and the soft-start capacitor (32 × 32 µm) of the LDO exceed the 30 × 30 µm that the kit's MIM generator draws, which no bench shows.
