@@ -28,7 +28,7 @@ def chain(folder, out):
     output.set_ylabel("VOUT (V)")
     output.set_xlabel("time (us)")
     output.grid(alpha=0.3)
-    figure.suptitle(f"Awalift chain, schematic, {pathlib.Path(folder).name}", fontsize=10)
+    figure.suptitle(f"Awalift chain, {pathlib.Path(folder).name}, pump extracted from its layout", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -78,3 +78,90 @@ Each note below is a failure that was met while the blocks were designed and joi
 3. **Magic and KLayout found metal 3 at 0.27 µm from the latch rails (met3.2).** The NMOS drain links of the latch run 0.27 µm above the GND rail. The latch rails are 0.8 µm wide instead of 1.2 µm, which leaves 0.47 µm.
 4. **The extracted pump cost 6.6 points of efficiency.** The chain bench at tt gave 38.6 % on the schematic and 32.0 % with the extracted pump. Each row of the capacitor array carried one metal 5 top-plate track per phase across the whole width, so every track lay over the metal 4 top plates of the other phase for half the row. The extraction put 2.70 pF between n1a and n1b and 2.71 pF between n2a and n2b, and these pairs swing in antiphase by about 2.8 V at 4 MHz, which is about 170 µW for both stages. The top plates are now strapped down the columns, each of which holds one phase, with one metal 5 track for each stage. The straps leave the array over their own phase's bottom-plate bus onto a metal 4 bus for stage 2 and a metal 5 bus beyond it for stage 1. In the new extraction (``make extract``) n1a to n1b is 0.056 pF and n2a to n2b is 0.060 pF, while n1a to n2a and n1b to n2b, which move together, rose from 0.14 to 2.73 pF. The pump's area is unchanged at 574 350 µm². The chain bench at tt with the extracted pump (``signoff sim``) now gives 35.3 % efficiency, 2.4005 V output at 0.60 V input and a 26.5 µs cold start. The 2.8 pF from each bottom-plate bus to GND, about 45 µW for both as C V² f, is part of the gap that remains to the schematic.
 5. **The extracted pump still costs 3.4 points of efficiency and 179 µW at no load.** After the strap fix the chain bench at tt (``signoff sim``, same cells, pump schematic against extracted) gave 39.0 and 35.6 % efficiency, and the no_load bench 263 and 442 µW of input power against the specification's 500 µW. The pump alone, fed from a held 1.40 V rail with the divider as its only load, drew 142 µA as a schematic and 218 µA extracted, 107 µW more. Summing C ΔV² f over the extracted capacitors, with each plate swinging by VBOOST, accounts for 85 µW of that. The metal 3 bottom-plate buses over the substrate take 44 µW (2.86 and 2.79 pF to GND), the top plates 12 µW (0.4 pF each to GND) and the coupling between the two bottom-plate buses 11 µW (0.35 pF). These are the plates' own capacitance to the substrate and are the price of 0.57 mm² of flying capacitance, so the layout was kept and the extracted figures are the ones signed off.
+
+8 Simulation time
+=================
+
+1. **CI failed on a slower machine of the same kind.** The first landing's sign-off took 10 216 s of ngspice CPU and 32 minutes of CI on one machine, and 67.5 minutes and SIGNOFF FAIL on another, where every chain and no_load run passed its 25-minute limit. The switching edges force about 300 time points a clock cycle, so a run's cost follows its simulated time. The budget is 500 s for the longest run and 6 000 s in all on a machine where boost_dcm at tt with the rail held at 1.30 V takes 65 s. That run takes 59 s here, which scales the budget to 454 s and 5 450 s. The benches were cut as follows, with the figures checked at one corner before and after each change:
+
+   - The chain covers 65 µs (cold start, a 10 µs window at 0.60 V, the step at 50 µs and a 10 µs window at 0.75 V) instead of 100 µs, and no_load 60 µs instead of 85 µs, with a power window from 28 to 50 µs that holds 13 to 28 pulses with the extracted pump.
+   - pump_drive and pump_load start from a settled pump rail (``.ic``) and end at 16 and 15 µs instead of 40 and 30 µs. An initial condition on VOUT as well stopped the operating point converging at ff, 0 °C, the solver's fallback then dropped every initial condition, and the run started from zero. The regulator's hold latch is now started released instead, and the input rail comes up after the operating point.
+   - skip_threshold moves the rail at 15 mV/µs only across the band where the thresholds lie (17.8 µs instead of 50 µs), and boost_dcm ends at 8 µs instead of 15 µs.
+   - The chain, no_load and pump_drive run at a relative tolerance of 2e-3. At tt the chain's figures moved by 0.07 point of efficiency, 11 mV of stress, 0.13 mV of ripple and 0.05 µs of start-up, and its time fell by a third. A tolerance of 3e-3 raised the stress figure to 2.004 V, a 5 ns maximum step raised the ripple by 2 mV and the stress by 0.09 V, and a charge tolerance of 1e-13 C put a 3.38 V spike on a stack node, so none of these was kept.
+   - Magic extracts one device a finger, 320 in the pump against 28 in its schematic, which tripled the pump's simulation time. The fingers are merged back into one device each, which leaves the parasitic capacitors as they are and is checked against the schematic by the sign-off.
+   - The time of each run is printed by ngspice's own ``rusage``. The installed ngspice has no CPU clock and prints elapsed time, so the first CI run, with ten simulations on eight cores, read every run 35 to 60 % over its time alone (5 967 s in all). The whole macro now signs off on every core but one and the other configurations follow one another on the last.
+
+   The time of each bench in CI is listed in the following table, with the first landing's CI figures beside it. Both are totals over the runs of the bench, and the limit is that of each run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - First landing (s)
+        - This landing (s)
+        - Longest run (s)
+        - Limit of a run (min)
+      * - chain
+        - 4
+        - 3 323
+        - 1 345
+        - 367
+        - 30
+      * - no_load
+        - 3
+        - 1 958
+        - 820
+        - 284
+        - 30
+      * - skip_threshold
+        - 30
+        - 1 675
+        - 583
+        - 22
+        - 5
+      * - pump_drive (awalift.toml)
+        - 30
+        - 2 361
+        - 576
+        - 23
+        - 5
+      * - cold_start_cycles
+        - 12
+        - 313
+        - 338
+        - 34
+        - 5
+      * - boost_dcm
+        - 6
+        - 390
+        - 215
+        - 39
+        - 5
+      * - selector
+        - 2
+        - 93
+        - 96
+        - 55
+        - 5
+      * - crossings.toml and pump.toml
+        - 6
+        - 148
+        - 142
+        - 48
+        - 5 and 6
+      * - ldo_ac, ldo_dc, ldo_line, ldo_start, pump_load
+        - 43
+        - about 5
+        - 49
+        - 21
+        - 2 and 5
+      * - all
+        - 136
+        - 10 216
+        - 4 164
+        - 367
+        -
+
+   The figures of this landing come from the clean-clone CI run that the README's results come from. ``.ci/run`` took 14 min 49 s on 8 cores, against 20 minutes scaled to 18 min 12 s.
+
