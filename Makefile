@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := $(wildcard cells/*.sp)
 
-.PHONY: all check test signoff saves cputime pending drawable plots crossings stress-mismatch layout extract layout_png clean $(BENCHES)
+.PHONY: all check test signoff saves cputime pending drawable plots datasheet ldo-noise crossings stress-mismatch model-records layout extract layout_png clean $(BENCHES)
 
 all: check
 
@@ -103,7 +103,7 @@ layout_png: layout
 CORNER ?= tt
 
 BENCHES := chain no_load ldo_ac ldo_dc skip_threshold pump_drive cold_start_cycles boost_dcm selector \
-           ldo_line ldo_start pump_load
+           ldo_line ldo_start pump_load ldo_noise
 
 $(BENCHES): saves extract
 	$(SIGNOFF) sim signoff/awalift.toml $@ --corner $(CORNER)
@@ -145,11 +145,69 @@ stress-mismatch: extract
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# Model records
+# ---------------------------------------------------------------------------
+# Outside CI: the model's input sweep and load steps at every corner, with
+# the sweep point of lowest efficiency rerun on transistors, about 4 minutes
+# on three cores. The tables and plots need the record of every corner, and
+# the target fails when a corner or a row fails.
+
+MODEL_RECORDS := signoff/records/model.toml
+
+model-records: extract
+	@status=0; \
+	$(SIGNOFF) run $(MODEL_RECORDS) -j 3 --out build/model_records || status=1; \
+	$(PYTHON) -m awalift.model_records build/model_records doc/model || status=1; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
 # Plots for the documents
 # ---------------------------------------------------------------------------
-# Taken from the typical chain run of the last 'make check'.
+# Taken from the typical runs of the last 'make check', or of another sign-off
+# folder given as SIGNOFF_RUN.
 
-plots: doc/chain_tt.png
+SIGNOFF_RUN ?= build/signoff/awalift
+PLOTS       := doc/chain_tt.png doc/cold_start_tt.png doc/input_step_tt.png doc/ldo_loop_tt.png
 
-doc/chain_tt.png: build/signoff/awalift/spec/chain/tt/chain.raw awalift/plots.py
-	$(PYTHON) -m awalift.plots build/signoff/awalift/spec/chain/tt $@
+plots: $(PLOTS)
+
+doc/chain_tt.png: $(SIGNOFF_RUN)/spec/chain/tt/chain.raw awalift/plots.py
+	$(PYTHON) -m awalift.plots chain $(SIGNOFF_RUN)/spec/chain/tt $@
+
+doc/cold_start_tt.png: $(SIGNOFF_RUN)/spec/chain/tt/chain.raw awalift/plots.py
+	$(PYTHON) -m awalift.plots cold_start $(SIGNOFF_RUN)/spec/chain/tt $@
+
+doc/input_step_tt.png: $(SIGNOFF_RUN)/spec/chain/tt/chain.raw awalift/plots.py
+	$(PYTHON) -m awalift.plots input_step $(SIGNOFF_RUN)/spec/chain/tt $@
+
+doc/ldo_loop_tt.png: $(SIGNOFF_RUN)/spec/ldo_ac/tt/ldo_ac_10k.raw awalift/plots.py
+	$(PYTHON) -m awalift.plots loop_gain $(SIGNOFF_RUN)/spec/ldo_ac/tt $@
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+# The electrical characteristics are rewritten from the sign-off folder even
+# when a row has no figure, and the target then fails.
+
+datasheet: plots ldo-noise
+	$(PYTHON) -m awalift.datasheet doc/electrical.rst $(SIGNOFF_RUN)
+
+# No row reads the noise bench, so 'signoff run' leaves it out. It runs here
+# at each corner, in seconds, and signoff's own summary lines are the record.
+NOISE_CORNERS := tt slow_cold fast_hot
+
+ldo-noise:
+	@mkdir -p build/ldo_noise; status=0; \
+	{ echo "# ---------------------------------------------------------------------------"; \
+	  echo "# ldo_noise.txt   LDO output noise, written by make ldo-noise"; \
+	  echo "# ---------------------------------------------------------------------------"; } > doc/ldo_noise.txt.new; \
+	for corner in $(NOISE_CORNERS); do \
+	    $(SIGNOFF) sim signoff/awalift.toml ldo_noise --corner $$corner --out build/ldo_noise/$$corner \
+	        > build/ldo_noise/$$corner.log 2>&1 || status=1; \
+	    grep "^ldo_noise $$corner: .*output_noise_uv=.*spot_noise_nv=" build/ldo_noise/$$corner.log \
+	        >> doc/ldo_noise.txt.new || { echo "ldo_noise $$corner: no figure, see build/ldo_noise/$$corner.log" \
+	        | tee -a doc/ldo_noise.txt.new; status=1; }; \
+	done; \
+	mv doc/ldo_noise.txt.new doc/ldo_noise.txt; cat doc/ldo_noise.txt; \
+	$(PYTHON) -m awalift.plots noise build/ldo_noise/tt/spec/ldo_noise/tt doc/ldo_noise_tt.png || status=1; \
+	exit $$status

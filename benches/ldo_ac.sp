@@ -125,6 +125,18 @@ meas ac cross_10k when gain=0 fall=1
 meas ac phase_10k find phase at=cross_10k
 let pm_10k_deg = 180 + phase_10k
 print pm_10k_deg
+* loop gain for the documents
+* An AC plot is written as complex even for real vectors, so the curves are
+* copied into a real plot first.
+let hz = real(frequency)
+set loop_plot = $curplot
+setplot new
+let frequency_hz = {$loop_plot}.hz
+let gain_db = {$loop_plot}.gain
+let phase_deg = {$loop_plot}.phase
+setscale frequency_hz
+write ldo_ac_10k.raw frequency_hz gain_db phase_deg
+setplot $loop_plot
 
 * 100 kOhm, settled with the break shorted
 alterparam load_ohms = 100k
@@ -191,6 +203,16 @@ meas ac cross_100k when gain=0 fall=1
 meas ac phase_100k find phase at=cross_100k
 let pm_100k_deg = 180 + phase_100k
 print pm_100k_deg
+* loop gain for the documents
+let hz = real(frequency)
+set loop_plot = $curplot
+setplot new
+let frequency_hz = {$loop_plot}.hz
+let gain_db = {$loop_plot}.gain
+let phase_deg = {$loop_plot}.phase
+setscale frequency_hz
+write ldo_ac_100k.raw frequency_hz gain_db phase_deg
+setplot $loop_plot
 
 * divider alone, settled with the break shorted
 alterparam load_ohms = 1e12
@@ -257,6 +279,16 @@ meas ac cross_divider when gain=0 fall=1
 meas ac phase_divider find phase at=cross_divider
 let pm_divider_deg = 180 + phase_divider
 print pm_divider_deg
+* loop gain for the documents
+let hz = real(frequency)
+set loop_plot = $curplot
+setplot new
+let frequency_hz = {$loop_plot}.hz
+let gain_db = {$loop_plot}.gain
+let phase_deg = {$loop_plot}.phase
+setscale frequency_hz
+write ldo_ac_divider.raw frequency_hz gain_db phase_deg
+setplot $loop_plot
 rusage totalcputime
 .endc
 .end

@@ -165,3 +165,12 @@ Each note below is a failure that was met while the blocks were designed and joi
 
    The figures of this landing come from the clean-clone CI run that the README's results come from. ``.ci/run`` took 14 min 49 s on 8 cores, against 20 minutes scaled to 18 min 12 s.
 
+
+9 Model and planted faults
+==========================
+
+1. **The first boost fit missed the transistors by 3.9 points at tt.** The rectifier resistance was chosen so that the closed-form pulse drew the measured energy from VIN, which gave 21 Ω and a fixed loss of −102 pJ a pulse. The switch and rectifier resistances are now read from LX and the inductor current on each side of the peak of every pulse in the block run (4.6 Ω for the rectifier at tt, against about 5 Ω in its cell). An input correction and a fixed loss, each linear in VIN, take up what the closed-form pulse leaves out (the ring after demagnetisation, the dead-time diodes, the LX capacitance). The model bench at tt then gave 36.22 % against 35.23 % on transistors, 0.99 points apart.
+2. **The model bench stopped at slow_cold on a solver note.** Its log check took ngspice's "Dynamic gmin stepping failed" line, which is followed by a converged operating point, for a failed run. The check now fails on errors, aborted runs and failed measures only.
+3. **The model's regulator passed no ripple and met a load step without a dip.** It set VOUT on a first-order path and sourced whatever current the output needed, so model_sweep printed 0 mV of ripple. The pass current is now a transconductance of 2π·f_c·C_out with a leaky integral path, so the loop gain is the measured DC gain with one pole at the measured crossover, which is interpolated by pass current between the three loads of the block run. A supply path H0 + H∞·s/(s + ωh), fitted from an AC run from the pump rail, adds the pump rail's ripple. model_sweep at tt then gave 10.8 mV of ripple, and the rerun of the lowest-efficiency point on transistors at each corner gave 6.0, 9.3 and 6.1 mV against 5.6, 8.4 and 4.9 mV from the model.
+4. **The planted flying-capacitor fault first failed to build.** Drawn in the layout alone, the slip stopped ``make extract`` in LVS (the MIM area of the schematic against a tenth of it in the layout), and a fault whose build fails is not a catch. The slip is now made in both views, as a wrong unit size would be copied from one to the other, so LVS passes and only the pump's performance shows it.
+5. **Under that fault the pump fit stopped with an error at slow_cold and fast_hot.** The faulty pump's rail kept falling through the block run, the averages did not settle, and the bench ended without a figure, which is no catch either. A rail that keeps falling by steps that do not shrink is now taken at its floor, and a note is printed. model_sweep then gives a lowest output of 1.45, 1.48 and 1.40 V at tt, slow_cold and fast_hot, against 2.304 V for the row model_output_low. On the design the pump figures are unchanged.

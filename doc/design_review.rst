@@ -36,7 +36,7 @@ The findings and their cover are listed in the following table.
      - One pulse lifts a 3 nF boost rail by 0.28 V at 0.75 V input, and the once-a-cycle skip decision makes a 40 to 300 kHz sawtooth that the LDO passes, so the 20 mV ripple budget does not close.
      - serious
      - boost_cap of 11 nF, pump_cap of 1.5 nF, and LDO first-stage bias that follows the pass current, so the loop crosses well above the skip sawtooth into 10 kOhm.
-     - ``ripple_0v60``, ``ripple_0v75``
+     - ``ripple_0v60``, ``ripple_0v75``; the model sweep over 0.60 to 0.75 V at 8 to 12 kOhm in ``make model-records``, whose lowest-efficiency point is rerun on transistors, and the rows ``model_output_low`` and ``model_output_high``
    * - 4
      - With 84 pF flying capacitors the pump's end-of-phase gate drive at slow_cold falls to the switch threshold and the pump cannot deliver its load.
      - serious

@@ -1,0 +1,611 @@
+# ---------------------------------------------------------------------------
+# model.py   Block runs, model parameters and model comparison
+# ---------------------------------------------------------------------------
+"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|sweep|record.
+
+Runs at the corner that signoff sets, in $SIGNOFF_DIR, and prints figures as "name = value".
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+from . import fit, measure, parameters, post, raw
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
+SOURCES = ["parameters.sv", "boost_pulse.sv", "boost.sv", "pump.sv", "ldo.sv", "bias_clock.sv",
+           "awalift_model.sv", "awalift_model_tb.sv"]
+
+# ---------------------------------------------------------------------------
+# Operating points of the block runs
+# ---------------------------------------------------------------------------
+# Every block is held at the levels that the macro settles to in regulation,
+# whatever the corner: the comparator keeps VBOOST near 1.40 V at all three.
+
+HOLD = 1.40
+INPUT_LEVELS = {"060": 0.60, "075": 0.75}
+PUMP_LOADS = {"100": 100e-6, "300": 300e-6}
+PUMP_WINDOWS = [(6e-6, 8e-6), (8e-6, 10e-6), (10e-6, 12e-6)]
+PULSE_WINDOW = (1.5e-6, 3.5e-6)
+QUIET_WINDOW = (3.77e-6, 4.52e-6)
+LX_BEFORE_PEAK = 20e-9
+LX_AFTER_PEAK = 30e-9
+HANDOVER = 0.3
+LOAD_OHMS = post.LOAD_OHMS
+LIGHT_OHMS = 100e3
+SUPPLY_FREQUENCY = 100e3
+CHAIN_WINDOW = (6e-6, 16e-6)
+MODEL_SETTLE = 200e-6
+MODEL_WINDOW = 100e-6
+SWEEP_INPUTS = [0.60, 0.65, 0.70, 0.75]
+SWEEP_LOADS = [8e3, 10e3, 12e3]
+RECORD_INPUTS = [0.600, 0.625, 0.650, 0.675, 0.700, 0.725, 0.750]
+STEP_INPUT = 0.60
+STEP_LOADS = [10e3, 100e3, 0.0, 10e3]
+STEP_DWELL = 1e-3
+STEP_EVERY = 2
+STEP_BAND = 0.01
+FINAL_SPAN = 100e-6
+TRACE_POINTS = 300
+# One simulation at a time, so that each keeps the core that the sign-off
+# gives the bench and its rusage time stays true.
+WORKERS = 1
+PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small|measure.*failed", re.I)
+CPU = re.compile(r"^Total (?:CPU|elapsed) time \(seconds\) = ([0-9.]+)", re.M)
+
+
+class ModelError(Exception):
+    """A run failed, or a figure could not be read."""
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+
+def deck(template, folder, values=None):
+    """Writes a run deck from a template under benches/ with the corner's header and netlist."""
+    text = (BENCHES / template).read_text().splitlines()
+    body = []
+    for line in text[1:]:
+        if line.startswith(".include sources.inc"):
+            line = f".include {BENCHES / 'sources.inc'}"
+        elif line.startswith(".include ../cells/"):
+            line = f".include {ROOT / 'cells' / line.split('/')[-1]}"
+        elif line.startswith(".param") and values:
+            for name, value in values.items():
+                line = re.sub(rf"\b{name}=\S+", f"{name}={value}", line)
+        body.append(line)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / template
+    path.write_text("\n".join([text[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                               f".include {os.environ['SIGNOFF_NETLIST']}"] + body) + "\n")
+    return path
+
+
+def simulate(path):
+    """Runs one deck in its own folder and returns (printed values, CPU seconds)."""
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (path.parent / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"{path}: ngspice exit {result.returncode}")
+    bad = [line for line in log.splitlines() if line.startswith("Error") or ABORTED.search(line)]
+    if bad:
+        raise ModelError(f"{path}: {bad[0]}")
+    seconds = CPU.findall(log)
+    if not seconds:
+        raise ModelError(f"{path}: ngspice printed no run time")
+    return {name: float(value) for name, value in PRINTED.findall(log)}, sum(map(float, seconds))
+
+
+def printed(values, name, path):
+    if name not in values:
+        raise ModelError(f"{path}: no {name} printed")
+    return values[name]
+
+
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+def boost_figures(folder):
+    plot = raw.last(folder / "model_boost.raw")
+    time, current, lx = plot.time, plot["i(l.xinductor.lext)"], plot["lx"]
+    gate, threshold = plot["pulse"], 0.5 * plot["vddh"].max()
+    begin, end, pulses = measure.pulse_window(time, gate, threshold, *PULSE_WINDOW, least_pulses=6)
+    turn_ons = measure.crossings(time, gate, threshold, rising=True)
+    turn_ons = turn_ons[(turn_ons >= begin) & (turn_ons < end)]
+
+    vin, vboost = plot["vin"], plot["vboost"]
+    peaks, switch, rectifier = [], [], []
+    for start in turn_ons:
+        inside = (time >= start) & (time < start + 250e-9)
+        moment = time[inside][numpy.argmax(current[inside])]
+        peaks.append(current[inside].max())
+        on, off = measure.values_at(time, current, [moment - LX_BEFORE_PEAK, moment + LX_AFTER_PEAK])
+        lx_on, lx_off = measure.values_at(time, lx, [moment - LX_BEFORE_PEAK, moment + LX_AFTER_PEAK])
+        rail = measure.values_at(time, vboost, [moment + LX_AFTER_PEAK])[0]
+        switch.append(lx_on / on)
+        rectifier.append((lx_off - rail) / off)
+
+    inductor = measure.integral(time, vin * current, begin, end) / pulses
+    total = measure.integral(time, vin * plot["i(v.xharvester.vmeas)"], begin, end) / pulses
+    delivered = -measure.integral(time, vboost * plot["i(vrect)"], begin, end) / pulses
+    rail = measure.integral(time, vboost * plot["i(vsel)"], begin, end) / pulses
+
+    quiet_begin, quiet_end = QUIET_WINDOW
+    quiet = quiet_end - quiet_begin
+    vin_quiet = measure.integral(time, plot["i(v.xharvester.vmeas)"], *QUIET_WINDOW) / quiet
+    vddh_quiet = measure.integral(time, plot["i(vsel)"], *QUIET_WINDOW) / quiet
+    cycle = (end - begin) / pulses
+    volts_in = measure.average(time, vin, begin, end)
+    return {
+        "vin": volts_in,
+        "vboost": measure.average(time, vboost, begin, end),
+        "peak": float(numpy.mean(peaks)),
+        "switch_ohms": float(numpy.mean(switch)),
+        "rectifier_ohms": float(numpy.mean(rectifier)),
+        "inductor_energy": inductor,
+        "input_energy": total - vin_quiet * volts_in * cycle,
+        "output_energy": delivered,
+        "rail_energy": rail,
+        "vin_quiet": vin_quiet,
+        "vddh_quiet": vddh_quiet,
+        "cycle": cycle,
+    }
+
+
+def pump_figures(folder):
+    plot = raw.last(folder / "model_pump.raw")
+    time = plot.time
+    levels = [measure.average(time, plot["vpump"], *window) for window in PUMP_WINDOWS]
+    currents = [measure.average(time, plot["i(vpin)"], *window) for window in PUMP_WINDOWS]
+    level = fit.pump_level(*levels)
+    if level <= 0:
+        print(f"* {folder.name}: VPUMP falls through {', '.join(f'{volts:.3f}' for volts in levels)} V, taken as 0 V")
+    return level, fit.pump_current(*currents)
+
+
+def bench_constants():
+    """Inductor, source and board values of the shared bench sources."""
+    text = (BENCHES / "sources.inc").read_text()
+    units = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "k": 1e3, "": 1.0}
+
+    def element(name):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+([0-9.]+)([unpmk]?)\s*$", text, re.M)
+        if not match:
+            raise ModelError(f"sources.inc holds no {name}")
+        return float(match.group(1)) * units[match.group(2)]
+
+    return {
+        "inductance": element("lext"),
+        "inductor_resistance": element("rext"),
+        "source_resistance": element("rsrc"),
+        "board_capacitance": element("cboard"),
+    }
+
+
+def fit_ldo(ldo, path):
+    """Regulator parameters from the printed figures of the regulator run."""
+    vout = printed(ldo, "ldo_vout_v", path)
+    divider = printed(ldo, "ldo_divider_ua", path) * 1e-6
+    divider_ohms = vout / divider
+    values = {
+        "ldo_loop_gain": 10 ** (printed(ldo, "ldo_loop_gain_db", path) / 20),
+        "ldo_output": vout,
+        "ldo_dropout": printed(ldo, "ldo_dropout_v", path),
+        "ldo_divider_resistance": divider_ohms,
+        "ldo_quiescent_current": printed(ldo, "ldo_supply_ua", path) * 1e-6 - vout / LOAD_OHMS - divider,
+        "ldo_supply_level": printed(ldo, "ldo_vpump_v", path),
+    }
+
+    # crossover at each load, against the current that the pass device carries there
+    for name, load_ohms, level in (("10k", LOAD_OHMS, "ldo_vout_v"), ("100k", LIGHT_OHMS, "ldo_vout_100k_v"),
+                                   ("divider", None, "ldo_vout_divider_v")):
+        volts = printed(ldo, level, path)
+        values[f"ldo_crossover_{name}"] = printed(ldo, f"ldo_crossover_{name}_khz", path) * 1e3
+        values[f"ldo_current_{name}"] = volts / divider_ohms + (volts / load_ohms if load_ohms else 0.0)
+    currents = [values[f"ldo_current_{name}"] for name in ("divider", "100k", "10k")]
+    if not currents[0] < currents[1] < currents[2]:
+        raise ModelError(f"{path}: regulator currents {currents} do not rise with load")
+
+    response = complex(printed(ldo, "supply_100k_re", path), printed(ldo, "supply_100k_im", path))
+    values.update(fit.fit_supply(printed(ldo, "supply_dc_re", path), SUPPLY_FREQUENCY, response))
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Parameter runs and fit
+# ---------------------------------------------------------------------------
+
+def block_runs(folder, pool):
+    """Starts every block run and returns {name: (deck, future)}."""
+    runs = {}
+    for key, level in INPUT_LEVELS.items():
+        path = deck("model_boost.sp", folder / f"boost_{key}", {"level": level, "hold": HOLD})
+        runs[f"boost_{key}"] = (path, pool.submit(simulate, path))
+    for key, load in PUMP_LOADS.items():
+        path = deck("model_pump.sp", folder / f"pump_{key}", {"hold": HOLD, "load_ua": load * 1e6})
+        runs[f"pump_{key}"] = (path, pool.submit(simulate, path))
+    for name, template in (("skip", "model_skip.sp"), ("ldo", "model_ldo_loop.sp")):
+        path = deck(template, folder / name, {"hold": HOLD} if name == "ldo" else None)
+        runs[name] = (path, pool.submit(simulate, path))
+    return runs
+
+
+def fit_blocks(runs):
+    """Model parameters and figures from the finished block runs."""
+    results = {name: future.result() for name, (_, future) in runs.items()}
+    constants = bench_constants()
+    values = dict(constants)
+    for name, capacitance in (("boost_capacitance", "xdut.vboost"), ("pump_capacitance", "xdut.vpump"),
+                              ("output_capacitance", "vout")):
+        values[name] = post.RESERVOIRS[capacitance]
+
+    boost = [boost_figures(runs[f"boost_{key}"][0].parent) for key in INPUT_LEVELS]
+    values.update(fit.fit_boost(boost, constants["inductance"], constants["inductor_resistance"]))
+    low = boost[0]
+    driver = low["rail_energy"] - low["vddh_quiet"] * low["vboost"] * low["cycle"]
+    values["boost_driver_energy"] = driver
+    values["vddh_quiescent_current"] = float(numpy.mean([level["vddh_quiet"] for level in boost]))
+    values["vin_quiescent_current"] = float(numpy.mean([level["vin_quiet"] for level in boost]))
+    values["selector_handover"] = HANDOVER
+
+    skip, _ = results["skip"]
+    path = runs["skip"][0]
+    values["skip_rise"] = printed(skip, "skip_rise_v", path)
+    values["skip_fall"] = printed(skip, "skip_fall_v", path)
+
+    pump = {key: pump_figures(runs[f"pump_{key}"][0].parent) for key in PUMP_LOADS}
+    values.update(fit.fit_pump(HOLD, list(PUMP_LOADS.values()), [pump[key][0] for key in PUMP_LOADS],
+                               [pump[key][1] for key in PUMP_LOADS]))
+
+    ldo, _ = results["ldo"]
+    path = runs["ldo"][0]
+    values.update(fit_ldo(ldo, path))
+    gain = values["ldo_loop_gain"]
+    supply_1meg = complex(printed(ldo, "supply_1meg_re", path), printed(ldo, "supply_1meg_im", path))
+
+    figures = {
+        "boost_peak_060_ma": 1e3 * boost[0]["peak"],
+        "boost_peak_075_ma": 1e3 * boost[1]["peak"],
+        "boost_input_060_nj": 1e9 * boost[0]["input_energy"],
+        "boost_input_075_nj": 1e9 * boost[1]["input_energy"],
+        "boost_inductor_060_nj": 1e9 * boost[0]["inductor_energy"],
+        "boost_inductor_075_nj": 1e9 * boost[1]["inductor_energy"],
+        "boost_output_060_nj": 1e9 * boost[0]["output_energy"],
+        "boost_output_075_nj": 1e9 * boost[1]["output_energy"],
+        "boost_on_time_ns": 1e9 * values["boost_on_time"],
+        "boost_switch_ohm": values["boost_switch_resistance"],
+        "boost_rectifier_ohm": values["boost_rectifier_resistance"],
+        "boost_fixed_loss_pj": 1e12 * values["boost_fixed_loss"],
+        "boost_input_correction_pj": 1e12 * values["boost_input_correction"],
+        "boost_driver_pj": 1e12 * driver,
+        "skip_rise_v": values["skip_rise"],
+        "skip_fall_v": values["skip_fall"],
+        "pump_open_v": 3 * HOLD - values["pump_drop"],
+        "pump_output_kohm": 1e-3 * values["pump_output_resistance"],
+        "pump_loss_ua": 1e6 * values["pump_loss_current"],
+        "ldo_loop_gain_db": 20 * numpy.log10(gain),
+        "ldo_crossover_khz": 1e-3 * values["ldo_crossover_10k"],
+        "ldo_crossover_100k_khz": 1e-3 * values["ldo_crossover_100k"],
+        "ldo_crossover_divider_khz": 1e-3 * values["ldo_crossover_divider"],
+        "ldo_supply_dc_db": 20 * numpy.log10(abs(values["ldo_supply_dc"])),
+        "ldo_supply_high_db": 20 * numpy.log10(values["ldo_supply_high"]),
+        "ldo_supply_corner_khz": 1e-3 * values["ldo_supply_corner"],
+        "ldo_supply_1meg_db": 20 * numpy.log10(abs(supply_1meg)),
+        "ldo_supply_1meg_model_db": 20 * numpy.log10(abs(fit.supply_response(values, 1e6))),
+        "ldo_dropout_mv": 1e3 * values["ldo_dropout"],
+        "ldo_quiescent_ua": 1e6 * values["ldo_quiescent_current"],
+        "ldo_divider_kohm": 1e-3 * values["ldo_divider_resistance"],
+        "vddh_quiescent_ua": 1e6 * values["vddh_quiescent_current"],
+        "vin_quiescent_ua": 1e6 * values["vin_quiescent_current"],
+    }
+    seconds = {name: result[1] for name, result in results.items()}
+    return values, figures, seconds
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+def compile_model(folder):
+    binary = folder / "awalift_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(MODEL / name) for name in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, parameter_file, folder, name, vin, load_ohms, values, loads=None, dwell=None, every=1):
+    """One settled model run; returns the trace as a dict of arrays, time from the window start.
+
+    With a list of loads, each holds for one dwell from the window start, and
+    load_ohms is the first of them. A load of zero is the divider alone.
+    """
+    trace = folder / f"{name}.trace"
+    conductance = 1 / load_ohms if load_ohms else 0.0
+    current = values["ldo_output"] * (conductance + 1 / values["ldo_divider_resistance"]) + values["ldo_quiescent_current"]
+    start_vpump = 3 * HOLD - values["pump_drop"] - current * values["pump_output_resistance"]
+    window = MODEL_WINDOW if loads is None else len(loads) * dwell
+    arguments = [f"+params={parameter_file}", f"+vin={vin}", f"+load={load_ohms}", f"+start_vboost={HOLD}",
+                 f"+start_vpump={start_vpump}", f"+start_vout={values['ldo_output']}",
+                 f"+settle={MODEL_SETTLE}", f"+window={window}", f"+trace={trace}", f"+every={every}"]
+    if loads is not None:
+        arguments += [f"+loads={','.join(f'{load:g}' for load in loads)}", f"+dwell={dwell}"]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_trace(trace)
+
+
+def read_trace(path):
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    names = lines[0].split() if lines else []
+    if names[:1] != ["time"] or len(lines) < 3:
+        raise ModelError(f"{path}: no trace")
+    try:
+        data = numpy.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path}: garbled trace") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ModelError(f"{path}: rows of unequal length")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def model_efficiency(trace, load_ohms):
+    """Efficiency of a model trace, with the window and stored energy of the transistor bench."""
+    time, vout = trace["time"], trace["vout"]
+    begin, end, pulses = measure.pulse_window(time, trace["pulse"], 0.5, time[0], time[-1])
+    stored = [(post.RESERVOIRS["xdut.vboost"], trace["vboost"]), (post.RESERVOIRS["xdut.vpump"], trace["vpump"]),
+              (post.RESERVOIRS["vout"], vout)]
+    return measure.efficiency(time, trace["vin"], trace["input_current"], vout, vout / load_ohms, begin, end, stored), pulses
+
+
+def chain_efficiency(folder, load_ohms=LOAD_OHMS):
+    plot = raw.last(folder / "model_chain.raw")
+    time = plot.time
+    gate, level = post._turn_ons(plot)
+    begin, end, pulses = measure.pulse_window(time, gate, level, *CHAIN_WINDOW)
+    volts_in, amps_in = post._input(plot)
+    vout = plot["vout"]
+    return measure.efficiency(time, volts_in, amps_in, vout, vout / load_ohms, begin, end, post._stored(plot)), pulses
+
+
+def chain_output(folder):
+    """Average and peak-to-peak output of the chain run over its efficiency window."""
+    plot = raw.last(folder / "model_chain.raw")
+    time, vout = plot.time, plot["vout"]
+    return measure.average(time, vout, *CHAIN_WINDOW), measure.peak_to_peak(time, vout, *CHAIN_WINDOW)
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
+
+def prepare(folder, pool):
+    runs = block_runs(folder, pool)
+    values, figures, seconds = fit_blocks(runs)
+    parameter_file = folder / "model.params"
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    parameters.write(parameter_file, values, f"Awalift model parameters, block runs at corner {corner} in {folder}")
+    parameters.read(parameter_file)
+    return parameter_file, values, figures, seconds
+
+
+def efficiency(folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        chain = deck("model_chain.sp", folder / "chain")
+        chain_run = pool.submit(simulate, chain)
+        parameter_file, values, figures, seconds = prepare(folder, pool)
+        binary = compile_model(folder)
+        trace = run_model(binary, parameter_file, folder, "efficiency", 0.60, LOAD_OHMS, values)
+        model, model_pulses = model_efficiency(trace, LOAD_OHMS)
+        _, seconds["chain"] = chain_run.result()
+    transistor, chain_pulses = chain_efficiency(chain.parent)
+    print(f"* model window {model_pulses} pulses, transistor window {chain_pulses} pulses")
+    for name, value in seconds.items():
+        print(f"* ngspice {name}: {value:.1f} s")
+    result = {
+        "efficiency_error_pts": abs(100 * (model - transistor)),
+        "model_efficiency_pct": 100 * model,
+        "transistor_efficiency_pct": 100 * transistor,
+        "ngspice_total_s": sum(seconds.values()),
+    }
+    result.update(figures)
+    return result
+
+
+def sweep(folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        parameter_file, values, figures, seconds = prepare(folder, pool)
+    binary = compile_model(folder)
+    lows, highs, ripples, efficiencies = [], [], [], []
+    for vin in SWEEP_INPUTS:
+        for load in SWEEP_LOADS:
+            name = f"sweep_{vin:.2f}_{load / 1e3:.0f}k"
+            trace = run_model(binary, parameter_file, folder, name, vin, load, values)
+            time, vout = trace["time"], trace["vout"]
+            level = measure.average(time, vout, time[0], time[-1])
+            ripple = measure.peak_to_peak(time, vout, time[0], time[-1])
+            share, _ = model_efficiency(trace, load)
+            print(f"* {name}: vout {level:.4f} V, ripple {1e3 * ripple:.2f} mV, efficiency {100 * share:.2f} %")
+            lows.append(vout.min())
+            highs.append(vout.max())
+            ripples.append(ripple)
+            efficiencies.append(share)
+    result = {
+        "vout_min_v": float(min(lows)),
+        "vout_max_v": float(max(highs)),
+        "ripple_max_mv": 1e3 * float(max(ripples)),
+        "efficiency_min_pct": 100 * float(min(efficiencies)),
+        "ngspice_total_s": sum(seconds.values()),
+    }
+    result.update(figures)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def sweep_point(trace, load_ohms):
+    time, vout = trace["time"], trace["vout"]
+    share, _ = model_efficiency(trace, load_ohms)
+    return {
+        "efficiency_pct": 100 * share,
+        "vout_v": measure.average(time, vout, time[0], time[-1]),
+        "ripple_mv": 1e3 * measure.peak_to_peak(time, vout, time[0], time[-1]),
+        "vout_min_v": float(vout.min()),
+        "vout_max_v": float(vout.max()),
+        "vpump_v": measure.average(time, trace["vpump"], time[0], time[-1]),
+        "vboost_v": measure.average(time, trace["vboost"], time[0], time[-1]),
+    }
+
+
+def step_figures(trace, loads, dwell):
+    """Dip, overshoot and settling of every load step, and the rails over each dwell."""
+    time, vout = trace["time"], trace["vout"]
+    spacing = time[1] - time[0]
+    if len(loads) * dwell > time[-1] + spacing:
+        raise ModelError(f"a trace of {time[-1]:g} s holds no {len(loads)} load steps of {dwell:g} s")
+    rows = []
+    for k, load in enumerate(loads):
+        start, stop = k * dwell, min((k + 1) * dwell - spacing, time[-1])
+        inside = (time >= start) & (time < stop)
+        final = measure.average(time, vout, stop - FINAL_SPAN, stop)
+        row = {"load_from_ohms": loads[k - 1] if k else load, "load_to_ohms": load, "final_v": final,
+               "dip_mv": None, "overshoot_mv": None, "settling_us": None}
+        if k:
+            before = measure.average(time, vout, start - FINAL_SPAN, start - spacing)
+            row["dip_mv"] = 1e3 * (before - vout[inside].min())
+            row["overshoot_mv"] = 1e3 * (vout[inside].max() - before)
+            row["settling_us"] = 1e6 * measure.settling_time(time, vout, final, STEP_BAND, start, stop)
+        for rail in ("vpump", "vboost"):
+            row[f"{rail}_min_v"] = float(trace[rail][inside].min())
+            row[f"{rail}_max_v"] = float(trace[rail][inside].max())
+        rows.append(row)
+    return rows
+
+
+def decimated(trace, points):
+    """Bins of a trace: time at the bin start, VOUT low and high, VPUMP and VBOOST averages."""
+    bins = numpy.array_split(numpy.arange(trace["time"].size), points)
+    return [{"time_s": float(trace["time"][b[0]]), "vout_low_v": float(trace["vout"][b].min()),
+             "vout_high_v": float(trace["vout"][b].max()), "vpump_v": float(trace["vpump"][b].mean()),
+             "vboost_v": float(trace["vboost"][b].mean())} for b in bins if b.size]
+
+
+def write_table(path, rows, title):
+    names = list(rows[0])
+    lines = [f"# {title}", ",".join(names)]
+    for row in rows:
+        lines.append(",".join("" if row.get(name) is None else f"{row[name]:.6g}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def record(folder):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        parameter_file, values, figures, seconds = prepare(folder, pool)
+    binary = compile_model(folder)
+
+    # input sweep
+    points = []
+    for vin in RECORD_INPUTS:
+        for load in SWEEP_LOADS:
+            trace = run_model(binary, parameter_file, folder, f"record_{vin:.3f}_{load / 1e3:.0f}k", vin, load, values)
+            point = {"vin_v": vin, "load_ohms": load}
+            point.update(sweep_point(trace, load))
+            points.append(point)
+
+    # worst point on transistors
+    worst = min(points, key=lambda point: point["efficiency_pct"])
+    chain = deck("model_chain.sp", folder / "chain", {"input_level": worst["vin_v"], "load_ohms": worst["load_ohms"]})
+    _, seconds["chain"] = simulate(chain)
+    transistor, _ = chain_efficiency(chain.parent, worst["load_ohms"])
+    level, ripple = chain_output(chain.parent)
+    for point in points:
+        point["transistor_efficiency_pct"] = 100 * transistor if point is worst else None
+        point["transistor_vout_v"] = level if point is worst else None
+        point["transistor_ripple_mv"] = 1e3 * ripple if point is worst else None
+
+    # load steps
+    trace = run_model(binary, parameter_file, folder, "steps", STEP_INPUT, STEP_LOADS[0], values,
+                      loads=STEP_LOADS, dwell=STEP_DWELL, every=STEP_EVERY)
+    steps = step_figures(trace, STEP_LOADS, STEP_DWELL)
+
+    source = f"signoff corner {corner}, {folder}"
+    write_table(folder / "sweep.csv", points, f"Model input sweep, {source}")
+    write_table(folder / "steps.csv", steps, f"Model load steps at {STEP_INPUT} V, {source}")
+    write_table(folder / "steps_trace.csv", decimated(trace, TRACE_POINTS),
+                f"Model load steps at {STEP_INPUT} V, {TRACE_POINTS} bins, {source}")
+
+    for name, value in seconds.items():
+        print(f"* ngspice {name}: {value:.1f} s")
+    print(f"* lowest efficiency at {worst['vin_v']:.3f} V into {worst['load_ohms'] / 1e3:.0f} kOhm")
+    at_10k = [point for point in points if point["load_ohms"] == LOAD_OHMS]
+    result = {
+        "worst_vin_v": worst["vin_v"],
+        "worst_load_kohm": 1e-3 * worst["load_ohms"],
+        "worst_model_efficiency_pct": worst["efficiency_pct"],
+        "worst_transistor_efficiency_pct": 100 * transistor,
+        "worst_efficiency_error_pts": abs(worst["efficiency_pct"] - 100 * transistor),
+        "worst_model_vout_v": worst["vout_v"],
+        "worst_transistor_vout_v": level,
+        "worst_model_ripple_mv": worst["ripple_mv"],
+        "worst_transistor_ripple_mv": 1e3 * ripple,
+        "efficiency_10k_min_pct": min(point["efficiency_pct"] for point in at_10k),
+        "efficiency_10k_max_pct": max(point["efficiency_pct"] for point in at_10k),
+        "vout_min_v": min(point["vout_min_v"] for point in points),
+        "vout_max_v": max(point["vout_max_v"] for point in points),
+        "ripple_max_mv": max(point["ripple_mv"] for point in points),
+        "step_dip_max_mv": max(step["dip_mv"] for step in steps[1:]),
+        "step_overshoot_max_mv": max(step["overshoot_mv"] for step in steps[1:]),
+        "step_settling_max_us": max(step["settling_us"] for step in steps[1:]),
+        "ngspice_total_s": sum(seconds.values()),
+    }
+    result.update(figures)
+    return result
+
+
+COMMANDS = {"efficiency": efficiency, "sweep": sweep, "record": record}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: python3 -m awalift.model {'|'.join(COMMANDS)}", file=sys.stderr)
+        return 2
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        print(f"error: model: {', '.join(missing)} not set; run through signoff", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = COMMANDS[argv[1]](folder)
+    except (ModelError, fit.FitError, parameters.ParameterError, raw.RawError, measure.MeasureError) as error:
+        print(f"error: model {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not numpy.isfinite(value):
+            print(f"error: model {argv[1]}: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

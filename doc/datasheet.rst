@@ -1,0 +1,415 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Awalift step-up supply macro datasheet
+.. ---------------------------------------------------------------------------
+
+========================================
+Awalift step-up supply macro, SKY130
+========================================
+
+1 Design
+========
+
+Awalift turns a 0.60 to 0.75 V harvester rail into a regulated 2.40 V rail on SKY130, over 0 to 70 °C, and starts from its input alone. Three power stages are placed in series. A DCM inductive boost with pulse skipping makes a 1.40 V rail (VBOOST), a two-stage cross-coupled charge pump triples it (VPUMP), and a pass-PMOS LDO regulates VPUMP down to 2.40 V (VOUT). The inductor is the only part off the core.
+
+The clock path runs from VDDH, the higher of VIN and VBOOST. At a cold start VDDH follows VIN, the rectifier's body diode charges VBOOST, and the supply selector moves VDDH to VBOOST once VBOOST has passed VIN by about 0.3 V. The boost switch is an lvt NMOS under a 5 V cascode whose gate (VCASC) comes from a clocked doubler on VIN, so the switch gets about twice VIN of drive before VBOOST exists. A hysteretic comparator skips boost pulses while the divided VBOOST is above the 1.20 V reference, which bounds every rail at no load. The LDO holds its pass gate at VPUMP until VPUMP has passed about 2.75 V, and then releases the output through a soft start on its reference input.
+
+The blocks are connected as shown below.
+
+::
+
+              L 4.7 uH, Q 30 (off-core)
+   VIN ──┬──────^^^^─────── LX ──┬── 5 V cascode ── lvt switch ── GND
+         │                       │     (gate VCASC ≈ 2·VIN, driver on VCASC)
+         │                       └── 5 V rectifier ──┬── VBOOST ── pump ──┬── VPUMP ── ldo ── VOUT
+         │                                           │  boost_cap 11 nF   │  pump_cap 1.5 nF   │ 10 kΩ
+         ├── supply_select (detector handover) ─ VDDH◄┘                   │                    │
+         └── cascode_bias (clocked doubler) ── VCASC                                           │
+   CLK ── duty_shaper ── nonoverlap ── PH1, PH2 ── boost_switch, rectifier, pump plate drivers  │
+   VREF ── skip_comparator (VBOOST divider) ── SKIP ── boost_switch        ldo_divider ◄────────┘
+   VREF ── bias ── comparator, zero-current detector and OTA currents;  VREF ── ldo
+
+The design has no synthesised logic. Its logic (the duty shaper, the non-overlap generator, the skip latch and the rectifier interlock) is built of transistors inside the analog blocks, and is judged by the rows of section 4 at every corner. No OpenROAD flow and no logic fault therefore apply.
+
+2 Ports
+=======
+
+The macro has six ports, listed in the following table. VBOOST, VDDH, VCASC and VPUMP are internal nets and are reached by the testbenches as inner nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - VIN
+     - supply
+     - 0.60 to 0.75 V
+     - Harvester rail, which also feeds the off-core inductor
+   * - LX
+     - analog
+     - 0 to 2.7 V
+     - Switch node to the off-core inductor, on 5 V devices only
+   * - CLK
+     - input
+     - 0 to VIN, 4 MHz
+     - Clock from the chip, 2 ns edges
+   * - VREF
+     - input
+     - 1.20 V
+     - Reference, gate loads only
+   * - VOUT
+     - supply
+     - 2.40 V
+     - Regulated output, 10 kΩ nominal load
+   * - GND
+     - ground
+     - 0 V
+     - Single ground and substrate
+
+3 Application circuit
+=====================
+
+The macro needs an inductor between VIN and LX and nothing else on the board. The output capacitor (1 nF, MIM over thick-oxide MOS) is on chip, and no capacitor is placed on VOUT in any testbench. The testbenches drive the macro with the sources in the following table, which are the conditions of every figure in this datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Part
+     - Value
+     - Note
+   * - Inductor (VIN to LX)
+     - 4.7 µH, 3.9 Ω in series
+     - Q of 30 at 4 MHz
+   * - Harvester source resistance
+     - 0.5 Ω
+     - The input rises in 1 µs and steps with a 1 µs edge
+   * - Board capacitor on VIN
+     - 1 µF
+     - After the source resistance
+   * - Clock (CLK)
+     - 4 MHz at VIN swing, 2 ns edges
+     - Through 1 kΩ, high for 123 ns of each 250 ns
+   * - Reference (VREF)
+     - 1.20 V
+     - Through 10 kΩ
+   * - Load (VOUT)
+     - 10 kΩ
+     - 240 µA at 2.40 V
+
+Input power is taken at the macro's input node after the source resistance, and includes the inductor.
+
+4 Electrical characteristics
+============================
+
+4.1 Specification rows
+----------------------
+
+The rows are judged at the corners in the following table unless a row names fewer. Each corner starts at 0.60 V, and every chain run steps the input to 0.75 V at 50 µs, so each corner covers the whole input range. The block testbenches hold the boost and pump rails at the levels given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (°C)
+     - Resistors, capacitors
+     - VBOOST held (V)
+     - VPUMP held (V)
+   * - tt
+     - tt
+     - 27
+     - nominal
+     - 1.40
+     - 3.6
+   * - slow_cold
+     - ss
+     - 0
+     - high
+     - 1.30
+     - 2.9
+   * - fast_hot
+     - ff
+     - 70
+     - low
+     - 1.50
+     - 4.5
+
+The pump is drawn and extracted, and every testbench that holds the pump simulates its extraction. The other blocks are schematics with estimated wire loads and substrate parasitics.
+
+.. include:: electrical.rst
+
+4.2 Crossing corners and mismatch
+---------------------------------
+
+Each block's shortest testbench was also run once at four corners that cross the ranges of the specification (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives). Every figure of those runs meets the limit of the row that it repeats, as listed in *Awalift crossing corners*, section 2. The crossing cases that once failed are kept as rows of their own in CI.
+
+The LDO offset, the skip comparator thresholds and the pump branch drive are rows with 30 fixed-seed mismatch samples at typical (section 4.1). The no-load stress on 1.8 V devices was also run with 30 mismatch samples at fast_hot on the extracted pump, where the worst of the 30 samples is 1.72 V against the 1.98 V limit, as listed in *Awalift no-load stress with mismatch*, section 1.
+
+4.3 Output noise
+----------------
+
+The output noise of the LDO at 10 kΩ is given in the following table. The LDO is fed from the held pump rail through the pump's output resistance (1.7 kΩ) with its reservoir, and the noise is integrated from 10 Hz to 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integrated, 10 Hz to 1 MHz (µV rms)
+     - Spot at 100 kHz (nV/√Hz)
+   * - tt
+     - 108
+     - 152
+   * - slow_cold
+     - 73
+     - 72
+   * - fast_hot
+     - 119
+     - 183
+
+These figures are an estimate of the LDO alone from a small-signal ``.noise`` analysis of the schematic. They come from the testbench ldo_noise, which ``make ldo-noise`` runs with ``signoff sim`` at each corner, and which no row of the sign-off reads. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise that the boost, the pump and the clock fold onto VOUT is not included, and neither is the ripple of section 4.1. Up to about 100 kHz the largest part comes from the four 375 kΩ poly resistors of the soft-start filter on the reference input, which the loop passes with a gain of two, followed by the input pair. The spectrum is shown in section 5.
+
+4.4 Model figures
+-----------------
+
+The real-number model covers input sweeps and long load steps that are too long for transistors. Its figures are marked as coming from the model.
+
+The model is written in real-number SystemVerilog (model/, one module a block) and runs in Icarus. Its boost delivers a DCM pulse whose energy follows VIN and VBOOST with the switch, rectifier and inductor losses, and its skip decision is latched once a clock cycle between the two comparator thresholds. Its pump is a tripler with an output resistance and a switching loss, and its LDO has a DC gain, one dominant pole at the measured crossover, a supply path and a dropout. Every parameter is measured at the corner where the model runs, by short block runs on transistors with the pump extracted (benches model and model_sweep). No parameter is carried from one run to another.
+
+The main parameters at each corner are given in the following table. They come from ``make model-records`` (the sign-off run of ``signoff/records/model.toml``), and the full set is in ``doc/model/parameters.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Switch on-time (ns)
+     - 105.7
+     - 109.2
+     - 106.1
+   * - Switch and rectifier resistance (Ω)
+     - 2.10, 4.62
+     - 3.12, 5.37
+     - 2.20, 4.11
+   * - Driver energy per pulse (pJ)
+     - 14.6
+     - 12.8
+     - 18.0
+   * - Skip thresholds, rise and fall (V)
+     - 1.415, 1.387
+     - 1.421, 1.383
+     - 1.406, 1.384
+   * - Pump drop from 3·VBOOST (mV) and output resistance (kΩ)
+     - 72, 1.29
+     - 55, 1.27
+     - 105, 1.37
+   * - Pump loss current (µA)
+     - 157
+     - 145
+     - 179
+   * - LDO loop gain (dB) and crossover at 10 kΩ (kHz)
+     - 75.0, 853
+     - 76.1, 1149
+     - 73.7, 623
+   * - LDO crossover at 100 kΩ and with the divider alone (kHz)
+     - 216, 140
+     - 209, 126
+     - 223, 153
+   * - LDO quiescent current (µA) and dropout (mV)
+     - 7.5, 24.5
+     - 6.8, 24.2
+     - 8.9, 26.6
+   * - VDDH and VIN quiescent currents (µA)
+     - 23.1, 27.8
+     - 18.2, 25.9
+     - 53.7, 94.6
+
+The agreement of the model with the transistors on efficiency at 0.60 V into 10 kΩ is the row model_efficiency of section 4.1, and its output over 0.60 to 0.75 V at 8, 10 and 12 kΩ is the pair of rows model_output_low and model_output_high.
+
+The input sweep from 0.60 to 0.75 V in 0.025 V steps at 8, 10 and 12 kΩ is summarised in the following table. Its lowest efficiency lies at 0.60 V into 12 kΩ at every corner, and that point was rerun on transistors from a settled state (testbench model_chain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model efficiency at 10 kΩ (%)
+     - Model output (V)
+     - Lowest point, model (%)
+     - Lowest point, transistors (%)
+     - Ripple there, model and transistors (mV)
+   * - tt
+     - 36.2 to 38.1
+     - 2.394 to 2.408
+     - 34.19
+     - 33.40
+     - 5.6, 6.0
+   * - slow_cold
+     - 35.9 to 38.8
+     - 2.394 to 2.408
+     - 34.08
+     - 33.91
+     - 8.4, 9.3
+   * - fast_hot
+     - 33.1 to 34.9
+     - 2.394 to 2.408
+     - 31.03
+     - 30.63
+     - 4.9, 6.1
+
+.. figure:: model/efficiency_output.png
+
+   Efficiency and average output over the input at 8, 10 and 12 kΩ at each corner (model), with the transistor run at the lowest efficiency (extracted pump). From ``make model-records``.
+
+The model also runs load steps of 1 ms each at 0.60 V, from 10 kΩ to 100 kΩ, to the divider alone and back to 10 kΩ, which no transistor run can cover. The largest excursions are given in the following table. The pass device only sources, so a falling load gives an overshoot that decays with the light load, and a rising load gives a dip that the loop recovers within about 10 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overshoot, 10 kΩ to 100 kΩ (mV)
+     - Settling to 1 % (µs)
+     - Dip, divider alone to 10 kΩ (mV)
+     - Settling to 1 % (µs)
+   * - tt
+     - 173
+     - 111
+     - 68
+     - 7.3
+   * - slow_cold
+     - 185
+     - 107
+     - 62
+     - 6.8
+   * - fast_hot
+     - 159
+     - 95
+     - 82
+     - 10.3
+
+.. figure:: model/load_steps.png
+
+   Load steps at 0.60 V input, 1 ms each (model). From ``make model-records``.
+
+5 Typical curves
+================
+
+The curves below are made by ``make plots`` from the runs at tt of ``signoff run signoff/awalift.toml``, except the noise density, which ``make ldo-noise`` makes from its own run at tt. Each title names the corner and whether the pump is the extracted layout or every block is a schematic.
+
+.. figure:: cold_start_tt.png
+
+   Cold start at 0.60 V into 10 kΩ at tt, with the extracted pump (testbench chain). VPUMP is shown divided by three. The dashed lines mark 2 % about the final output.
+
+.. figure:: input_step_tt.png
+
+   Input step from 0.60 to 0.75 V with a 1 µs edge at 50 µs, 10 kΩ, tt, with the extracted pump (testbench chain).
+
+.. figure:: chain_tt.png
+
+   Rails of the whole chain run at tt, with the extracted pump (testbench chain).
+
+.. figure:: ldo_loop_tt.png
+
+   LDO loop gain and phase at 10 kΩ, 100 kΩ and with the divider alone, tt, schematic (testbench ldo_ac). The loop is broken at the feedback gate without moving the operating point.
+
+.. figure:: ldo_noise_tt.png
+
+   LDO output noise density at 10 kΩ, tt, schematic (testbench ldo_noise). This is an estimate from ``.noise`` and leaves out the noise of the switching stages.
+
+6 Device choices
+================
+
+Every device is a SKY130 kit device. Any device whose terminals can see more than 1.8 V is a g5v0d10v5 device. The devices and the reason for each choice are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Device
+     - Where
+     - Reason
+   * - nfet_01v8_lvt, pfet_01v8_lvt
+     - Duty shaper, non-overlap generator, supply selector, switch logic, rectifier control, skip comparator, bias
+     - These blocks run from VDDH, which equals VIN (0.55 to 0.60 V) at a cold start, so only the low-threshold devices switch there. Low-voltage nfets of the clock path are at L 0.35 µm because short nfets carry too little current at slow_cold, and the pfets are at L 0.35 µm.
+   * - nfet_01v8_lvt
+     - Boost switch (1.2 mm, L 0.15 µm)
+     - Lowest on-resistance for the gate drive that VCASC gives at a cold start (0.9 Ω at 1.2 V). The cascode above it keeps its drain below 1 V.
+   * - nfet_g5v0d10v5
+     - Cascode on LX (7 mm, L 0.5 µm)
+     - LX reaches VBOOST plus a diode drop, about 2.6 V. The 5 V cascode takes that voltage, and its gate on VCASC lets it conduct before VBOOST exists.
+   * - pfet_g5v0d10v5, nfet_g5v0d10v5
+     - Rectifier (5 mm PMOS), its NMOS start-up diode (3 mm) and the LX damper pair
+     - Their terminals sit on LX and VBOOST. The diode carries the cold-start current while the rectifier is unpowered, and its deep n-well is tied to LX so its own junction is never forward-biased. The damper is two back-to-back NMOS in deep n-well, so it blocks in both directions.
+   * - nfet_g5v0d10v5 in deep n-well, pfet_g5v0d10v5
+     - Pump switches, L 0.5 µm
+     - Each switch sees one VBOOST across any pair of terminals, but its terminals reach 4.5 V to ground. Each NMOS pair sits in its own deep n-well with its bulk at the stage input, which removes the body effect that would cut the gate drive at slow_cold.
+   * - nfet_01v8, pfet_01v8
+     - Pump plate drivers on VBOOST, delay and MOS capacitors of the clock path
+     - The plate drivers run from VBOOST alone, and the pump switches conduct only once VBOOST exceeds about 0.9 V, so the drivers need no low threshold. The MOS capacitors set small delays in the clock path.
+   * - cap_mim_m3_1
+     - Pump flying capacitors (four arrays of 100 units of 30 × 30 µm), Miller and soft-start capacitors, doubler capacitors
+     - Linear, with a small bottom-plate share, and drawn by the kit's generator at up to 30 × 30 µm. The flying capacitors form one common-centroid array with the two phases interleaved.
+   * - cap_mim_m3_1 over a MOS capacitor
+     - boost_cap (nfet_01v8), pump_cap and the LDO output capacitor (nfet_g5v0d10v5), VCASC and VDDH reservoirs
+     - The MIM sits in the metal stack above the MOS capacitor, so both share one area. The MOS capacitor is inverted at the rail's level, and the thick oxide is used where the rail exceeds 1.8 V (VPUMP up to 4.8 V, VOUT at 2.4 V).
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - LDO pass device (300 µm, L 0.5 µm), OTA, hold and bias cascode
+     - Their terminals reach VPUMP. The NMOS input pair with a PMOS mirror to VPUMP lets the first stage shut the pass gate. The skip comparator's input pair is also 5 V, because its higher threshold leaves the tail headroom with inputs at 1.2 V.
+   * - res_high_po
+     - LDO divider (eight 16 kΩ units), skip divider, soft-start and bias resistors, detector dividers
+     - Equal units give the ratio matching (0.1 % sigma for the LDO divider). res_xhigh_po is avoided because in ngspice it loses its temperature coefficient, runs slowly and can give a false operating point.
+   * - pnp_05v5_W0p68L0p68
+     - Top level only, as parasitics
+     - These are estimates of the substrate PNPs under the rectifier's drains on LX and under the cascode_bias output and pre-charge pfets, which the kit's MOS models leave out. They are placed in emitter units over the p+ area of each.
+   * - parasitic diode_ps2dn
+     - Top level only, as a parasitic
+     - Estimate of the deep n-well of the rectifier's NMOS diode, on LX, to the substrate.
+
+7 Verification
+==============
+
+7.1 Sign-off
+------------
+
+Every row of section 4.1 is judged by ``signoff run signoff/awalift.toml`` in CI, at the corners of section 4.1, with the pump extracted from its layout. The drawn pump has its own configuration (``signoff/pump.toml``), which requires zero DRC errors, an LVS match, and a regulated output with the extracted pump driving the LDO. The crossing corners, the no-load stress with mismatch and the output noise are records kept outside CI (sections 4.2 and 4.3).
+
+7.2 Planted faults
+------------------
+
+Each planted fault is a patch applied to a copy of the project, which the sign-off must catch. The faults and the check or row aimed at each are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Kind
+     - Aimed at
+   * - A stage-1 pump NMOS left outside its deep n-well
+     - layout
+     - LVS of the drawn pump
+   * - The LDO feedback tapped one divider unit high, so the output sits near 1.92 V
+     - circuit
+     - Row ldo_offset
+   * - The pump's flying capacitors at a tenth of their value, in both views
+     - circuit, moves a figure of the model
+     - Row model_output_low
+
+The layout fault is caught by LVS in the drawn pump's sign-off.
+
+Both circuit faults were run on patched copies while the design was built. With the feedback tap one unit high, ldo_dc gave 1.916 to 1.925 V over the 30 samples, against 2.395 to 2.406 V without the fault (the sign-off's faults check at tt). With the flying capacitors at a tenth, the extraction gives 19.0 pF for each flying capacitor instead of 181.8 pF. The model's pump output resistance then rises from 1.29 to about 14.7 kΩ, and model_sweep gives a lowest output of 1.45, 1.48 and 1.40 V at tt, slow_cold and fast_hot (``signoff sim`` on the patched copy). Every planted fault is rerun by ``signoff run`` in CI, which fails when a fault is not caught.
+
+7.3 Open items
+--------------
+
+One item stands in the sign-off's pending list, given in the following table. It is not a row of the sign-off, so the verdict does not depend on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - Input rectifier
+     - Later work, so that the macro can take an AC harvester directly.

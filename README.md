@@ -2,6 +2,8 @@
 
 Awalift is a step-up supply macro for SKY130. It turns a 0.60 to 0.75 V harvester rail into a regulated 2.40 V rail over 0 to 70 °C and starts from its input alone. A DCM inductive boost with pulse skipping makes a 1.40 V rail (VBOOST), a two-stage cross-coupled charge pump triples it (VPUMP), and a pass-PMOS LDO regulates the result (VOUT). The clock path runs from VDDH, the higher of VIN and VBOOST. The 4.7 µH inductor is the only part off the core.
 
+The design has no synthesised logic. Its logic (the duty shaper, the non-overlap generator, the skip latch and the rectifier interlock) is built of transistors inside the analog blocks and is judged by the rows of the sign-off, so no OpenROAD flow and no logic fault apply. The datasheet in `doc/` gives the ports, the application circuit, the electrical characteristics, the curves and the reason for each device choice.
+
 ```
              L 4.7 uH, Q 30 (off-core)
   VIN ──┬──────^^^^─────── LX ──┬── 5 V cascode ── lvt switch ── GND
@@ -65,7 +67,7 @@ In that CI run the sign-off took 4 164 s of simulation in all and 367 s for the 
 
 ## Set-up
 
-On a machine with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and `signoff` on the PATH, two commands suffice. The first runs the whole chain at typical and prints its figures, and the second runs every check that CI runs (the tests, then the drawn pump and its extraction, then `signoff run` on each configuration in `signoff/`, side by side):
+On a machine with ngspice 45, Icarus Verilog, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and `signoff` on the PATH, two commands suffice. The first runs the whole chain at typical and prints its figures, and the second runs every check that CI runs (the tests, then the drawn pump and its extraction, then `signoff run` on each configuration in `signoff/`, side by side):
 
 ```
 make chain
@@ -76,9 +78,11 @@ bash .ci/run
 
 The pump is drawn by `layout/pump.tcl` from the kit's device generators. `make layout` writes `build/layout/pump.gds`, and `make extract` extracts it with `signoff extract` (capacitance only) and merges the MOS fingers of that extraction back into one device each (`build/extracted/pump_merged.spice`), which every bench of the macro then simulates in place of the pump's schematic. The sign-off checks that the merged netlist still matches the schematic. `make layout_png` redraws `doc/pump_layout.png`.
 
-Two records are too long for CI and are make targets whose results are committed, misses included. `make crossings` runs each block's shortest bench at the corners that cross the specification's ranges (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives) and writes `doc/crossings.rst`, in about 8 minutes on three cores. The crossing cases that once failed are kept in CI in `signoff/crossings.toml`. `make stress-mismatch` runs the no-load bench at fast_hot with 30 mismatch samples on the extracted pump and writes `doc/stress_mismatch.rst`, in about 30 minutes on eight cores. `make drawable` checks every kit device of the cells against the limits of the kit's Magic generators, which the tests also do.
+Three records are too long for CI and are make targets whose results are committed, misses included. `make crossings` runs each block's shortest bench at the corners that cross the specification's ranges (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives) and writes `doc/crossings.rst`, in about 8 minutes on three cores. The crossing cases that once failed are kept in CI in `signoff/crossings.toml`. `make stress-mismatch` runs the no-load bench at fast_hot with 30 mismatch samples on the extracted pump and writes `doc/stress_mismatch.rst`, in about 30 minutes on eight cores. `make drawable` checks every kit device of the cells against the limits of the kit's Magic generators, which the tests also do. `make model-records` measures the model's parameters at each corner, runs the model over the input from 0.60 to 0.75 V in 0.025 V steps at 8, 10 and 12 kΩ and through 1 ms load steps between 10 kΩ, 100 kΩ and the divider alone, reruns the sweep's lowest-efficiency point on transistors, and writes the CSV files and plots in `doc/model/`, in about 4 minutes on three cores.
 
-The measurement code (efficiency window, ripple window, settling time and the 1.8 V stress scan) is the Python package `awalift/`, with its tests in `tests/`. Python packages come from PyPI (`requirements.txt`): numpy, pytest and matplotlib.
+`make datasheet` rewrites the datasheet's table of electrical characteristics (`doc/electrical.rst`) and its curves from the last sign-off run in `build/signoff/awalift`, or from another run folder given as `SIGNOFF_RUN`. It fails when a row of the specification has no figure there and is not in `signoff/pending`. `make ldo-noise`, which `make datasheet` also runs, runs the testbench ldo_noise at each corner and keeps its figures in `doc/ldo_noise.txt`. They estimate the LDO's output noise from `.noise`, and no row reads them, so `signoff run` leaves that testbench out.
+
+The measurement code (efficiency window, ripple window, settling time and the 1.8 V stress scan) and the model's parameter fit are the Python package `awalift/`, with their tests in `tests/`. Python packages come from PyPI (`requirements.txt`): numpy, pytest and matplotlib.
 
 ## Files
 
@@ -87,7 +91,8 @@ The measurement code (efficiency window, ripple window, settling time and the 1.
 | cells/ | One SPICE subcircuit a file, and the top level `awalift.sp` with estimated wire loads and substrate parasitics |
 | benches/ | ngspice decks, one per bench, and `sources.inc` with the harvester, inductor, clock and reference they share |
 | layout/ | Magic Tcl that draws the pump, and the script for its picture |
-| awalift/ | Measurement code run after the decks, the finger merge of the extraction, and the generators of the records |
+| model/ | Real-number SystemVerilog model, one module a block, with its testbenches for Icarus |
+| awalift/ | Measurement code run after the decks, the model's block runs and parameter fit, the finger merge of the extraction, and the generators of the records and the datasheet tables |
 | signoff/ | Sign-off configurations, the locked limits, the pending list, and in `records/` the configurations of the records kept outside CI |
 | tests/ | Tests of the measurement code, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | Design review, design notes, the records and the pictures |
+| doc/ | Datasheet, design review, design notes, the records (the model's in `doc/model/`) and the pictures |
