@@ -24,13 +24,26 @@ def runs(folder):
     """(run folder, seconds or None) for every simulation under folder.
 
     A simulation is a folder with the deck that signoff wrote (run.sp). Other
-    run.log files, such as a planted fault's own sign-off log, are no run.
+    run.log files, such as a planted fault's own sign-off log, are no run. A
+    command bench (command.log) is one run whose time is that of every ngspice
+    log beneath it, and one that left no timed ngspice log has no time.
     """
     folder = pathlib.Path(folder)
-    for deck in sorted(folder.glob("**/run.sp")):
+    places = []
+    for deck in folder.glob("**/run.sp"):
         log = deck.with_name("run.log")
         found = TIME.findall(log.read_text(errors="replace")) if log.is_file() else []
-        yield deck.parent.relative_to(folder), sum(map(float, found)) if found else None
+        places.append((deck.parent.relative_to(folder), found))
+    for command in folder.glob("**/command.log"):
+        found = []
+        for log in command.parent.glob("**/ngspice.log"):
+            times = TIME.findall(log.read_text(errors="replace"))
+            found += times if times else [None]
+        if None in found:
+            found = []
+        places.append((command.parent.relative_to(folder), found))
+    for place, found in sorted(places, key=lambda item: str(item[0])):
+        yield place, sum(map(float, found)) if found else None
 
 
 def bench_of(place):

@@ -91,7 +91,7 @@ Each note below is a failure that was met while the blocks were designed and joi
    - Magic extracts one device a finger, 320 in the pump against 28 in its schematic, which tripled the pump's simulation time. The fingers are merged back into one device each, which leaves the parasitic capacitors as they are and is checked against the schematic by the sign-off.
    - The time of each run is printed by ngspice's own ``rusage``. The installed ngspice has no CPU clock and prints elapsed time, so the first CI run, with ten simulations on eight cores, read every run 35 to 60 % over its time alone (5 967 s in all). The whole macro now signs off on every core but one and the other configurations follow one another on the last.
 
-   The time of each bench in CI is listed in the following table, with the first landing's CI figures beside it. Both are totals over the runs of the bench, and the limit is that of each run.
+   The time of each bench in CI is listed in the following table, with the first landing's figures and those of the drawn pump's landing beside it. All are totals over the runs of the bench from clean-clone CI runs, and the limit is that of each run. A command bench (model, model_sweep) counts as one run a corner, timed by the sum of its simulations.
 
    .. list-table::
       :header-rows: 1
@@ -99,71 +99,103 @@ Each note below is a failure that was met while the blocks were designed and joi
       * - Bench
         - Runs
         - First landing (s)
-        - This landing (s)
+        - Drawn pump (s)
+        - With the model (s)
         - Longest run (s)
         - Limit of a run (min)
       * - chain
         - 4
         - 3 323
         - 1 345
-        - 367
+        - 1 259
+        - 327
         - 30
       * - no_load
         - 3
         - 1 958
         - 820
-        - 284
+        - 781
+        - 268
         - 30
       * - skip_threshold
         - 30
         - 1 675
         - 583
+        - 547
         - 22
         - 5
       * - pump_drive (awalift.toml)
         - 30
         - 2 361
         - 576
-        - 23
+        - 500
+        - 21
         - 5
       * - cold_start_cycles
         - 12
         - 313
         - 338
-        - 34
+        - 296
+        - 32
         - 5
       * - boost_dcm
         - 6
         - 390
         - 215
-        - 39
+        - 212
+        - 38
         - 5
       * - selector
         - 2
         - 93
         - 96
-        - 55
+        - 94
+        - 52
         - 5
       * - crossings.toml and pump.toml
         - 6
         - 148
         - 142
-        - 48
+        - 129
+        - 45
         - 5 and 6
       * - ldo_ac, ldo_dc, ldo_line, ldo_start, pump_load
         - 43
         - about 5
         - 49
-        - 21
+        - 48
+        - 23
         - 2 and 5
+      * - model
+        - 3
+        - –
+        - –
+        - 512
+        - 175
+        - 15
+      * - model_sweep
+        - 3
+        - –
+        - –
+        - 262
+        - 89
+        - 8
+      * - planted circuit faults
+        - 33
+        - –
+        - –
+        - 275
+        - 91
+        - 2 and 8
       * - all
-        - 136
+        - 175
         - 10 216
         - 4 164
-        - 367
+        - 4 916
+        - 327
         -
 
-   The figures of this landing come from the clean-clone CI run that the README's results come from. ``.ci/run`` took 14 min 49 s on 8 cores, against 20 minutes scaled to 18 min 12 s.
+   The figures with the model come from the clean-clone CI run that the README's results come from, in which ``.ci/run`` took 15 min 17 s on 8 cores. The whole sign-off, faults included, took 4 916 s against 7 500 s scaled to 6 808 s, and its longest run 327 s against 454 s.
 
 
 9 Model and planted faults

@@ -69,3 +69,34 @@ def test_run_without_log_fails(tmp_path):
     (tmp_path / "awalift/spec/chain/tt/run.log").unlink()
     _, _, untimed = cputime.table(tmp_path)
     assert [str(place) for place in untimed] == ["awalift/spec/chain/tt"]
+
+
+def _command(root, place, logs):
+    folder = root / place
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model tt: efficiency_error_pts=0.99\n")
+    for name, text in logs.items():
+        (folder / name).mkdir()
+        (folder / name / "ngspice.log").write_text(text)
+
+
+def test_command_bench_is_one_run_of_all_its_simulations(tmp_path):
+    _run(tmp_path, "awalift/spec/chain/tt", RUSAGE.format(seconds=100))
+    _command(tmp_path, "awalift/spec/model/tt", {"chain": RUSAGE.format(seconds=75.5), "boost": RUSAGE.format(seconds=20)})
+    lines, total, untimed = cputime.table(tmp_path)
+    assert lines[0].split() == ["100", "s", "awalift/spec/chain/tt"]
+    assert lines[1].split() == ["96", "s", "awalift/spec/model/tt"]
+    assert total == pytest.approx(195.5)
+    assert untimed == []
+
+
+def test_command_bench_with_an_untimed_simulation_fails(tmp_path):
+    _command(tmp_path, "awalift/spec/model/tt", {"chain": RUSAGE.format(seconds=75.5), "boost": "Error: no such vector\n"})
+    _, _, untimed = cputime.table(tmp_path)
+    assert [str(place) for place in untimed] == ["awalift/spec/model/tt"]
+
+
+def test_command_bench_without_simulations_fails(tmp_path):
+    _command(tmp_path, "awalift/spec/model/tt", {})
+    _, _, untimed = cputime.table(tmp_path)
+    assert [str(place) for place in untimed] == ["awalift/spec/model/tt"]
