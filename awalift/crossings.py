@@ -52,7 +52,7 @@ def _source_rows(sources):
     return found
 
 
-def _points(row):
+def at_points(row):
     """Every combination of the row's 'at' values, as sorted (name, value) tuples."""
     at = row.get("at", {})
     names = sorted(at)
@@ -78,7 +78,7 @@ def load_rows(config, sources):
                 raise CrossingsError(f"row {name}: {key} is {row.get(key)!r} here and {original.get(key)!r} in the {source}'s row")
         if bench not in BLOCKS:
             raise CrossingsError(f"row {name}: bench {bench} belongs to no known block")
-        rows.append(dict(row, source=source, block=BLOCKS[bench], points=_points(row)))
+        rows.append(dict(row, source=source, block=BLOCKS[bench], points=at_points(row)))
     if not rows:
         raise CrossingsError(f"{config} has no [[spec]] row")
     return corners, rows
@@ -98,7 +98,7 @@ def corner_lines(corners):
 # Figures of the run
 # ---------------------------------------------------------------------------
 
-def _where(text, corners):
+def where_point(text, corners):
     corner, *assignments = text.split()
     if corner not in corners:
         raise CrossingsError(f"unknown corner {corner!r} in {text!r}")
@@ -146,7 +146,7 @@ def read_values(run_folder, corners, rows):
             raise CrossingsError(f"{path} line {number}: row {name} is not in the configuration")
         if unit != units[name]:
             raise CrossingsError(f"{path} line {number}: unit {unit!r}, not {units[name]!r}")
-        corner, point = _where(where, corners)
+        corner, point = where_point(where, corners)
         key = (name, corner, point)
         if key in values:
             raise CrossingsError(f"{path} line {number}: a second value for {name} at {where}")

@@ -10,7 +10,8 @@ import re
 import sys
 import tomllib
 
-from .crossings import CrossingsError, limit_text, list_table, read_report, value_lines, within
+from .crossings import (CrossingsError, at_points, limit_text, list_table, read_report, value_lines,
+                        where_point, within)
 
 LIMITS = "signoff/awalift.limits.toml"
 CONFIG = "signoff/awalift.toml"
@@ -38,16 +39,6 @@ def _toml(path):
         raise DatasheetError(f"cannot read {path}: {error}") from None
 
 
-def _points(row):
-    """Every combination of the row's 'at' values, as sorted (name, value) tuples."""
-    at = row.get("at", {})
-    points = [()]
-    for name in sorted(at):
-        values = at[name] if isinstance(at[name], list) else [at[name]]
-        points = [point + ((name, float(value)),) for point in points for value in values]
-    return points
-
-
 def point_text(point):
     return " ".join(f"{name}={value:g}" for name, value in point)
 
@@ -72,7 +63,7 @@ def load_rows(limits, config):
             if unknown:
                 raise DatasheetError(f"{path}: row {row['name']} names unknown corners {', '.join(unknown)}")
             rows.append(dict(row, source=source, bench=row["figure"].split(".")[0],
-                             required=required, points=_points(row)))
+                             required=required, points=at_points(row)))
     if not rows:
         raise DatasheetError(f"{limits} and {config} hold no [[spec]] row")
     return corners, rows
@@ -101,21 +92,13 @@ def read_pending(path, name=NAME):
 
 def _split_where(where, corners, path, number):
     corner, *words = where.split()
-    if corner not in corners:
-        raise DatasheetError(f"{path} line {number}: unknown corner {corner!r}")
     sample = SAMPLE.match(" ".join(words))
-    if sample:
-        return corner, (), int(sample.group(1))
-    point = []
-    for word in words:
-        name, equals, value = word.partition("=")
-        try:
-            point.append((name, float(value)))
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: unreadable point {word!r}") from None
-        if not equals or not name:
-            raise DatasheetError(f"{path} line {number}: unreadable point {word!r}")
-    return corner, tuple(sorted(point)), None
+    try:
+        if sample:
+            return where_point(corner, corners)[0], (), int(sample.group(1))
+        return where_point(where, corners) + (None,)
+    except CrossingsError as error:
+        raise DatasheetError(f"{path} line {number}: {error}") from None
 
 
 def netlist_source(folder, bench, netlist):
