@@ -6,7 +6,6 @@
 Runs at the corner that signoff sets, in $SIGNOFF_DIR, and prints figures as "name = value".
 """
 
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -15,7 +14,7 @@ import sys
 
 import numpy
 
-from . import fit, measure, parameters, post, raw
+from . import cputime, fit, measure, parameters, post, raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -54,12 +53,8 @@ STEP_EVERY = 2
 STEP_BAND = 0.01
 FINAL_SPAN = 100e-6
 TRACE_POINTS = 300
-# One simulation at a time, so that each keeps the core that the sign-off
-# gives the bench and its rusage time stays true.
-WORKERS = 1
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small|measure.*failed", re.I)
-CPU = re.compile(r"^Total (?:CPU|elapsed) time \(seconds\) = ([0-9.]+)", re.M)
 
 
 class ModelError(Exception):
@@ -100,7 +95,7 @@ def simulate(path):
     bad = [line for line in log.splitlines() if line.startswith("Error") or ABORTED.search(line)]
     if bad:
         raise ModelError(f"{path}: {bad[0]}")
-    seconds = CPU.findall(log)
+    seconds = cputime.TIME.findall(log)
     if not seconds:
         raise ModelError(f"{path}: ngspice printed no run time")
     return {name: float(value) for name, value in PRINTED.findall(log)}, sum(map(float, seconds))
@@ -226,24 +221,26 @@ def fit_ldo(ldo, path):
 # Parameter runs and fit
 # ---------------------------------------------------------------------------
 
-def block_runs(folder, pool):
-    """Starts every block run and returns {name: (deck, future)}."""
+# One simulation at a time, so that each keeps the core that the sign-off
+# gives the bench and its rusage time stays true.
+def block_runs(folder):
+    """Runs every block deck and returns {name: (deck, (printed values, seconds))}."""
     runs = {}
     for key, level in INPUT_LEVELS.items():
         path = deck("model_boost.sp", folder / f"boost_{key}", {"level": level, "hold": HOLD})
-        runs[f"boost_{key}"] = (path, pool.submit(simulate, path))
+        runs[f"boost_{key}"] = (path, simulate(path))
     for key, load in PUMP_LOADS.items():
         path = deck("model_pump.sp", folder / f"pump_{key}", {"hold": HOLD, "load_ua": load * 1e6})
-        runs[f"pump_{key}"] = (path, pool.submit(simulate, path))
+        runs[f"pump_{key}"] = (path, simulate(path))
     for name, template in (("skip", "model_skip.sp"), ("ldo", "model_ldo_loop.sp")):
         path = deck(template, folder / name, {"hold": HOLD} if name == "ldo" else None)
-        runs[name] = (path, pool.submit(simulate, path))
+        runs[name] = (path, simulate(path))
     return runs
 
 
 def fit_blocks(runs):
     """Model parameters and figures from the finished block runs."""
-    results = {name: future.result() for name, (_, future) in runs.items()}
+    results = {name: result for name, (_, result) in runs.items()}
     constants = bench_constants()
     values = dict(constants)
     for name, capacitance in (("boost_capacitance", "xdut.vboost"), ("pump_capacitance", "xdut.vpump"),
@@ -396,8 +393,8 @@ def chain_output(folder):
 # Commands
 # ---------------------------------------------------------------------------
 
-def prepare(folder, pool):
-    runs = block_runs(folder, pool)
+def prepare(folder):
+    runs = block_runs(folder)
     values, figures, seconds = fit_blocks(runs)
     parameter_file = folder / "model.params"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -407,14 +404,13 @@ def prepare(folder, pool):
 
 
 def efficiency(folder):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        chain = deck("model_chain.sp", folder / "chain")
-        chain_run = pool.submit(simulate, chain)
-        parameter_file, values, figures, seconds = prepare(folder, pool)
-        binary = compile_model(folder)
-        trace = run_model(binary, parameter_file, folder, "efficiency", 0.60, LOAD_OHMS, values)
-        model, model_pulses = model_efficiency(trace, LOAD_OHMS)
-        _, seconds["chain"] = chain_run.result()
+    chain = deck("model_chain.sp", folder / "chain")
+    _, chain_seconds = simulate(chain)
+    parameter_file, values, figures, seconds = prepare(folder)
+    seconds["chain"] = chain_seconds
+    binary = compile_model(folder)
+    trace = run_model(binary, parameter_file, folder, "efficiency", 0.60, LOAD_OHMS, values)
+    model, model_pulses = model_efficiency(trace, LOAD_OHMS)
     transistor, chain_pulses = chain_efficiency(chain.parent)
     print(f"* model window {model_pulses} pulses, transistor window {chain_pulses} pulses")
     for name, value in seconds.items():
@@ -430,8 +426,7 @@ def efficiency(folder):
 
 
 def sweep(folder):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        parameter_file, values, figures, seconds = prepare(folder, pool)
+    parameter_file, values, figures, seconds = prepare(folder)
     binary = compile_model(folder)
     lows, highs, ripples, efficiencies = [], [], [], []
     for vin in SWEEP_INPUTS:
@@ -519,8 +514,7 @@ def write_table(path, rows, title):
 
 def record(folder):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        parameter_file, values, figures, seconds = prepare(folder, pool)
+    parameter_file, values, figures, seconds = prepare(folder)
     binary = compile_model(folder)
 
     # input sweep
