@@ -13,7 +13,7 @@ xinductor  vin   lx   inductor
 xclock     vin   clk  clock
 xreference vref  reference level={vref}
 
-xdut    vin lx clk vref vout 0 awalift
+xdut    vin lx clk vref vout 0 0 0 awalift
 rload   vout   0      10k
 
 .save i(l.xinductor.lext) v(xdut.xswitch.gate) v(xdut.vcasc) v(xdut.vboost) v(xdut.vddh) v(xdut.run)

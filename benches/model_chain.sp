@@ -16,7 +16,7 @@ xinductor  vin   lx   inductor
 xclock     vin   clk  clock
 xreference vref  reference level={vref}
 
-xdut       vin lx clk vref vout 0 awalift
+xdut       vin lx clk vref vout 0 0 0 awalift
 rload      vout  0    {load_ohms}
 
 * settled start

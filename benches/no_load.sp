@@ -22,7 +22,7 @@ xinductor  vin   lx   inductor
 xclock     vin   clk  clock
 xreference vref  reference level={vref}
 
-xdut       vin lx clk vref vout 0 awalift
+xdut       vin lx clk vref vout 0 0 0 awalift
 
 .save v(vin) i(v.xharvester.vmeas) i(l.xinductor.lext) v(lx) v(vout) v(xdut.vboost) v(xdut.vpump) v(xdut.vddh)
 + v(xdut.vcasc) v(xdut.pulse)

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * awalift.sp   Awalift step-up supply macro, top level
 * ---------------------------------------------------------------------------
-.subckt awalift VIN LX CLK VREF VOUT GND
+.subckt awalift VIN LX CLK VREF VOUT GND AC1 AC2
 
 * supplies
 xselect   VIN  VBOOST VDDH RUN GND                        supply_select

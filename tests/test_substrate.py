@@ -98,7 +98,7 @@ def test_pnp_without_well_charge_fails(tmp_path):
 def _loose_nets(folder, top):
     """Nets of the top level's substrate parasitics that no device of the cells reaches."""
     deck = folder / "deck.sp"
-    deck.write_text(f"* parasitic nets\n.include {top}\nxdut vin lx clk vref vout 0 awalift\n.end\n")
+    deck.write_text(f"* parasitic nets\n.include {top}\nxdut vin lx clk vref vout 0 0 0 awalift\n.end\n")
     cells = sorted(path for path in (ROOT / "cells").glob("*.sp") if path.name != "awalift.sp")
     devices = netlist.flatten(deck, *cells)
     parasitic = [device for device in devices if device.path.startswith("xdut.xsub_")]
