@@ -33,7 +33,7 @@ The design has no synthesised logic. Its logic (the duty shaper, the non-overlap
 2 Ports
 =======
 
-The macro has six ports, listed in the following table. VBOOST, VDDH, VCASC and VPUMP are internal nets and are reached by the testbenches as inner nets.
+The macro has eight ports, listed in the following table. VBOOST, VDDH, VCASC and VPUMP are internal nets and are reached by the testbenches as inner nets.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +43,14 @@ The macro has six ports, listed in the following table. VBOOST, VDDH, VCASC and 
      - Direction
      - Level
      - Description
+   * - AC1, AC2
+     - analog
+     - ±1.2 V between them, −0.3 to 1.5 V to GND
+     - Harvester coil in AC mode, tied to GND in DC mode
    * - VIN
      - supply
      - 0.60 to 0.75 V
-     - Harvester rail, which also feeds the off-core inductor
+     - Harvester rail in DC mode, rectifier output and storage node in AC mode, which also feeds the off-core inductor
    * - LX
      - analog
      - 0 to 2.7 V
@@ -137,14 +141,14 @@ The rows are judged at the corners in the following table unless a row names few
      - 1.50
      - 4.5
 
-The pump is drawn and extracted, and every testbench that holds the pump simulates its extraction. The other blocks are schematics with estimated wire loads and substrate parasitics.
+The pump is drawn and extracted. Every testbench of ``signoff/awalift.toml``, ``signoff/crossings.toml`` and ``signoff/pump.toml`` that holds the pump simulates its extraction, and so do the stress and model records. The crossing table of section 4.2 (``make crossings``) was run on the schematic netlists, pump included. The other blocks are schematics with estimated wire loads and substrate parasitics.
 
 .. include:: electrical.rst
 
 4.2 Crossing corners and mismatch
 ---------------------------------
 
-Each block's shortest testbench was also run once at four corners that cross the ranges of the specification (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives). Every figure of those runs meets the limit of the row that it repeats, as listed in *Awalift crossing corners*, section 2. The crossing cases that once failed are kept as rows of their own in CI.
+Each block's shortest testbench was also run once, on the schematic netlists with the pump's schematic, at four corners that cross the ranges of the specification (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives). Every figure of those runs meets the limit of the row that it repeats, as listed in *Awalift crossing corners*, section 2. The crossing cases that once failed are kept as rows of their own in CI.
 
 The LDO offset, the skip comparator thresholds and the pump branch drive are rows with 30 fixed-seed mismatch samples at typical (section 4.1). The no-load stress on 1.8 V devices was also run with 30 mismatch samples at fast_hot on the extracted pump, where the worst of the 30 samples is 1.72 V against the 1.98 V limit, as listed in *Awalift no-load stress with mismatch*, section 1.
 

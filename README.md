@@ -19,11 +19,12 @@ The design has no synthesised logic. Its logic (the duty shaper, the non-overlap
 
 ## Ports
 
-The macro has six ports, listed in the following table.
+The macro has eight ports, listed in the following table.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
-| VIN | supply | 0.60 to 0.75 V | Harvester rail, also feeds the off-core inductor |
+| AC1, AC2 | analog | ±1.2 V between them, −0.3 to 1.5 V to GND | Harvester coil in AC mode, tied to GND in DC mode |
+| VIN | supply | 0.60 to 0.75 V | Harvester rail in DC mode, rectifier output and storage node in AC mode, also feeds the off-core inductor |
 | LX | analog | 0 to 2.7 V | Switch node to the inductor, on 5 V devices only |
 | CLK | input | 0 to VIN, 4 MHz | Clock from the chip, 2 ns edges |
 | VREF | input | 1.20 V | Reference, gate loads only |
