@@ -130,11 +130,12 @@ crossings:
 # ---------------------------------------------------------------------------
 # No-load stress with mismatch
 # ---------------------------------------------------------------------------
-# Outside CI: thirty no-load runs at fast_hot on the extracted pump, about
-# 40 minutes on six cores. The record is written failures and all.
+# Outside CI: thirty no-load runs at each of slow_cold and fast_hot on the
+# extracted pump, about 25 minutes on seven cores. The record is written
+# failures and all.
 
 STRESS_MISMATCH := signoff/records/stress_mismatch.toml
-RECORD_CORES    ?= 6
+RECORD_CORES    ?= 7
 
 stress-mismatch: extract
 	@status=0; \

@@ -50,20 +50,31 @@ def read_samples(run_folder, rows):
         values[name][(found.group(1), int(found.group(2)))] = value
         netlists.add(netlist)
     for row in rows:
-        if len(values[row["name"]]) != row["samples"]:
-            raise MismatchError(f"values.csv of {run_folder} holds {len(values[row['name']])} samples of {row['name']}, not {row['samples']}")
+        found = values[row["name"]]
+        corners = sorted({corner for corner, _ in found})
+        if row.get("corners") and corners != sorted(row["corners"]):
+            raise MismatchError(f"values.csv of {run_folder} holds samples of {row['name']} at {', '.join(corners) or 'no corner'}, "
+                                f"not at {', '.join(sorted(row['corners']))}")
+        for corner in corners or [""]:
+            count = sum(where == corner for where, _ in found)
+            if count != row["samples"]:
+                raise MismatchError(f"values.csv of {run_folder} holds {count} samples of {row['name']} at {corner or 'any corner'}, "
+                                    f"not {row['samples']}")
     return values, netlists
 
 
 def summary_lines(rows, values, statuses):
+    """One line for each row and corner, and the disagreements with the run's report."""
     lines, faults = [], []
     for row in rows:
         found = values[row["name"]]
         misses = sum(not within(row, value) for value in found.values())
-        worst = max(found.values()) if "max" in row else min(found.values())
-        spread = statistics.pstdev(found.values())
-        lines.append([row["name"], row["figure"], limit_text(row), str(len(found)), f"{worst:.4g}",
-                      f"{statistics.fmean(found.values()):.4g}", f"{spread:.3g}", str(misses)])
+        for corner in sorted({corner for corner, _ in found}):
+            figures = [value for (where, _), value in found.items() if where == corner]
+            worst = max(figures) if "max" in row else min(figures)
+            lines.append([row["name"], corner, row["figure"], limit_text(row), str(len(figures)), f"{worst:.4g}",
+                          f"{statistics.fmean(figures):.4g}", f"{statistics.pstdev(figures):.3g}",
+                          str(sum(not within(row, value) for value in figures))])
         status = statuses.get(row["name"])
         if status is None:
             faults.append(f"report.json has no item for {row['name']}")
@@ -103,9 +114,9 @@ def render(title, config, run_folder, verdict, version, netlists, summary, sampl
         "=========",
         "",
         "Each row is judged against the limit of the specification's row of the same name, sample by sample.",
-        "The worst sample, the mean and the standard deviation are listed in the following table.",
+        "The worst sample, the mean and the standard deviation at each corner are listed in the following table.",
         "",
-        *list_table(["Row", "Figure", "Limit", "Samples", "Worst", "Mean", "Sigma", "Misses"], summary),
+        *list_table(["Row", "Corner", "Figure", "Limit", "Samples", "Worst", "Mean", "Sigma", "Misses"], summary),
         "",
         "2 Samples",
         "=========",
@@ -132,7 +143,7 @@ def main(argv):
     summary, faults = summary_lines(rows, values, statuses)
     text = render(title, config, run_folder, verdict, version, netlists, summary, sample_lines(rows, values))
     pathlib.Path(output).write_text(text)
-    print(f"{output}: {', '.join(f'{line[0]} worst {line[4]}, {line[7]} misses' for line in summary)}, run verdict {verdict}")
+    print(f"{output}: {', '.join(f'{line[0]} at {line[1]} worst {line[5]}, {line[8]} misses' for line in summary)}, run verdict {verdict}")
     for fault in faults:
         print(f"error: mismatch: {fault}", file=sys.stderr)
     return 1 if faults else 0
