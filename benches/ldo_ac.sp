@@ -6,10 +6,14 @@
 
 .param vref=1.2 vboost=1.40 vpump=3.6
 .param break_henry=1n break_farad=1f load_ohms=10k
+.param pump_open=4.13 pump_ohms=1.3e3 low_rail=0
 
 * pump behind its output resistance, with its reservoir
-vpsrc    psrc   0      {vpump}
-rpump    psrc   vpump  1.7k
+* The pump's own open-circuit level and output resistance put VPUMP at the
+* chain's loaded level. low_rail feeds the corner's vpump through 1.7 kOhm
+* instead, which leaves the pass device near dropout at slow_cold.
+vpsrc    psrc   0      {low_rail ? vpump : pump_open}
+rpump    psrc   vpump  {low_rail ? 1.7e3 : pump_ohms}
 xpumpcap vpump  0      pump_cap
 
 * clock-path rail, reference and bias
@@ -117,6 +121,8 @@ reset
 op
 let vout_10k_v = v(vout)
 print vout_10k_v
+let vpump_10k_v = v(vpump)
+print vpump_10k_v
 ac dec 40 10 100meg
 let loop = -v(fb) / v(fbin)
 let phase = 180 / pi * cph(loop)
@@ -289,6 +295,74 @@ let phase_deg = {$loop_plot}.phase
 setscale frequency_hz
 write ldo_ac_divider.raw frequency_hz gain_db phase_deg
 setplot $loop_plot
+* 10 kOhm on the low rail, settled with the break shorted
+alterparam low_rail = 1
+alterparam load_ohms = 10k
+alterparam break_henry = 1n
+alterparam break_farad = 1f
+reset
+tran 100n 200u 0 1u uic
+let last = length(time) - 1
+let start_vout = v(vout)[last]
+alterparam start_vout = $&start_vout
+let start_fb = v(fb)[last]
+alterparam start_fb = $&start_fb
+let start_fbin = v(fbin)[last]
+alterparam start_fbin = $&start_fbin
+let start_vpump = v(vpump)[last]
+alterparam start_vpump = $&start_vpump
+let start_iota = v(iota)[last]
+alterparam start_iota = $&start_iota
+let start_hold = v(xldo.hold)[last]
+alterparam start_hold = $&start_hold
+let start_ok = v(xldo.ok)[last]
+alterparam start_ok = $&start_ok
+let start_release = v(xldo.release)[last]
+alterparam start_release = $&start_release
+let start_awake = v(xldo.awake)[last]
+alterparam start_awake = $&start_awake
+let start_unclamp = v(xldo.unclamp)[last]
+alterparam start_unclamp = $&start_unclamp
+let start_ref_soft = v(xldo.ref_soft)[last]
+alterparam start_ref_soft = $&start_ref_soft
+let start_soft_top = v(xldo.soft_top)[last]
+alterparam start_soft_top = $&start_soft_top
+let start_gate = v(xldo.gate)[last]
+alterparam start_gate = $&start_gate
+let start_mirror = v(xldo.mirror)[last]
+alterparam start_mirror = $&start_mirror
+let start_tail = v(xldo.tail)[last]
+alterparam start_tail = $&start_tail
+let start_nbias = v(xldo.nbias)[last]
+alterparam start_nbias = $&start_nbias
+let start_det = v(xldo.det)[last]
+alterparam start_det = $&start_det
+let start_miller = v(xldo.miller)[last]
+alterparam start_miller = $&start_miller
+let start_cmp_mirror = v(xldo.cmp_mirror)[last]
+alterparam start_cmp_mirror = $&start_cmp_mirror
+let start_cmp_tail = v(xldo.cmp_tail)[last]
+alterparam start_cmp_tail = $&start_cmp_tail
+let start_replica_source = v(xldo.replica_source)[last]
+alterparam start_replica_source = $&start_replica_source
+
+* 10 kOhm on the low rail, loop broken
+alterparam break_henry = 1e6
+alterparam break_farad = 1
+reset
+op
+let vout_low_rail_v = v(vout)
+print vout_low_rail_v
+let vpump_low_rail_v = v(vpump)
+print vpump_low_rail_v
+ac dec 40 10 100meg
+let loop = -v(fb) / v(fbin)
+let phase = 180 / pi * cph(loop)
+let gain = db(loop)
+meas ac cross_low_rail when gain=0 fall=1
+meas ac phase_low_rail find phase at=cross_low_rail
+let pm_low_rail_deg = 180 + phase_low_rail
+print pm_low_rail_deg
 rusage totalcputime
 .endc
 .end
