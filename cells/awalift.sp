@@ -57,5 +57,15 @@ xsub_cascode_b  GND VCASC  xcascode.topb  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=60
 xsub_precharge  GND VCASC  VIN            sky130_fd_pr__pnp_05v5_W0p68L0p68 m=38   $ 17.4 um2, pre-charge pfet sources on VIN, well on VCASC
 * The rectifier's NMOS diode has its deep n-well on LX, over the substrate.
 xsub_diode_well GND LX     sky130_fd_pr__model__parasitic__diode_ps2dn area=4700 perim=275 $ 150 gates of 20 um in three rows, 65 x 72 um with its ring
+* The pump's switch pfets inject at each plate edge, when a drain rises above
+* its well before the channel turns on. The pump's deep n-wells sit on their
+* own p-wells, so that junction has no bias and only the deep n-well to
+* substrate remains, reverse-biased.
+xsub_pump_p1a   GND xpump.vmid xpump.n1a  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp1a drains on n1a, well on vmid
+xsub_pump_p1b   GND xpump.vmid xpump.n1b  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp1b drains on n1b, well on vmid
+xsub_pump_p2a   GND VPUMP      xpump.n2a  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp2a drains on n2a, well on VPUMP
+xsub_pump_p2b   GND VPUMP      xpump.n2b  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp2b drains on n2b, well on VPUMP
+xsub_pump_well1 GND VBOOST     sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=122 $ stage-1 nfet pair, 25 x 36 um with its ring
+xsub_pump_well2 GND xpump.vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=122 $ stage-2 nfet pair, 25 x 36 um with its ring
 
 .ends awalift

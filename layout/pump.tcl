@@ -283,8 +283,10 @@ foreach {name type y drain gate source} $switch_rows {
 }
 
 # Deep n-wells: the kit's ring around each NMOS pair, its p-well filled in,
-# tied to VPUMP along the top.
-foreach {y1 y2} {180 216 256 292} {
+# tied along the top to the pair's own source and p-well. A deep n-well on
+# VPUMP would forward-bias against a p-well on VBOOST while the pump starts,
+# and the PNP under it would send most of that current to the substrate.
+foreach {y1 y2 net} {180 216 VBOOST 256 292 vmid} {
     set x1 -84.5
     set x2 -59.5
     # the kit's procedure reads the box in internal units
@@ -297,8 +299,8 @@ foreach {y1 y2} {180 216 256 292} {
     rect m1 -93.8 [expr {$ty - 0.145}] [expr {$x2 - 1.0}] [expr {$ty + 0.145}]
     rect mcon [expr {$x1 + 1.0}] [expr {$ty - 0.085}] [expr {$x2 - 1.0}] [expr {$ty + 0.085}]
     via via1 -93.8 [expr {$ty - 0.13}] -93.3 [expr {$ty + 0.13}]
-    rect m2 [dict get $rail_x VPUMP] [expr {$ty - 0.2}] -93.3 [expr {$ty + 0.2}]
-    via via2 [expr {[dict get $rail_x VPUMP] + 0.5}] [expr {$ty - 0.15}] [expr {[dict get $rail_x VPUMP] + 3.5}] [expr {$ty + 0.15}]
+    rect m2 [dict get $rail_x $net] [expr {$ty - 0.2}] -93.3 [expr {$ty + 0.2}]
+    via via2 [expr {[dict get $rail_x $net] + 0.5}] [expr {$ty - 0.15}] [expr {[dict get $rail_x $net] + 3.5}] [expr {$ty + 0.15}]
 }
 
 foreach {net x} $rail_x {
@@ -519,6 +521,34 @@ foreach {net x} $power_x {
 set x [dict get $power_x VBOOST]
 rect m3 $x 177 [expr {[dict get $rail_x VBOOST] + 4}] 179
 via via3 [expr {$x + 0.5}] 177.2 [expr {$x + 5.5}] 178.8
+
+# ---------------------------------------------------------------------------
+# Substrate tap ring
+# ---------------------------------------------------------------------------
+# A tap ring round the whole pump collects what its well junctions inject,
+# 3 um clear of everything else. Its left side runs under the GND rail, with
+# a via stack up to that rail every 40 um.
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+select clear
+set ring_left [expr {[dict get $power_x GND] + 0.5}]
+set ring_right [expr {$x2 + 3.0}]
+set ring_bottom [expr {$y1 - 3.0}]
+set ring_top [expr {$y2 + 3.0}]
+foreach {layer half} {psd 0.42 psc 0.17 locali 0.3 mcon 0.17 m1 1.0} {
+    foreach {xa ya xb yb} [list \
+        $ring_left $ring_bottom $ring_right $ring_bottom \
+        $ring_left $ring_top $ring_right $ring_top \
+        $ring_left $ring_bottom $ring_left $ring_top \
+        $ring_right $ring_bottom $ring_right $ring_top] {
+        rect $layer [expr {$xa + 1.0 - $half}] [expr {$ya - $half}] [expr {$xb + 1.0 + $half}] [expr {$yb + $half}]
+    }
+}
+for {set y -40} {$y < 660} {incr y 40} {
+    stack [expr {$ring_left + 1.0}] $y 1 4 0.3
+}
+rect m4 [dict get $power_x GND] $ring_bottom [expr {[dict get $power_x GND] + 6}] $ring_top
 
 # ---------------------------------------------------------------------------
 # Ports and output
