@@ -31,8 +31,10 @@ xsp1   setn  en   VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 a
 xsp2   setn  ph1b VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
 xsn1   setn  ph1b sx   GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xsn2   sx    en   GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
-xrp1   rstn  enb  VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
-xrp2   rstn  ph1b VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
+xrp1   rstn  enb  rtx  VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
+xrp2   rstn  ph1b rtx  VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
+xrtp   rtx   timeout VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with the pull-ups, twice their width
+xrtn   rstn  timeout GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears the latch at the time-out
 xrn1   rstn  ph1b rx   GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xrn2   rx    enb  GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xqp1   q     setn VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
@@ -43,6 +45,21 @@ xqbp1  qb    rstn VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 a
 xqbp2  qb    q    VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nand pull-up
 xqbn1  qb    rstn qbx  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
 xqbn2  qbx   q    GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 um at L 0.35 pulls fully low within half a period at 0.55 V
+
+* on-time limit
+* The switch must turn off even when PH1 stays high, which a clock frozen high
+* or too small for the duty shaper's shifter leaves it. The timer starts with
+* PH1 and ends the pulse by clearing the latch a little after the longest
+* normal PH1, and PH1 falling resets it. While VDDH is still VIN at a cold
+* start its charging pfet runs below threshold, so it never cuts a pulse there.
+xtmp   tmx   ph1b VDDH VDDH  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard threshold, long, so the timer stalls at VDDH = VIN
+xtmr   tmx   tmr  GND        sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kOhm, about 150 ns to the inverter threshold at tt
+xtmn   tmr   ph1b GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ L 0.35, resets the timer while PH1 is low even at 0.55 V
+xtmc   GND   tmr  GND  GND   sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ timer capacitor, 0.6 pF once inverted
+xtbp   timeb tmr  VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xtbn   timeb tmr  GND  GND   sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xtop   timeout timeb VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xton   timeout timeb GND GND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * ---------------------------------------------------------------------------
 * Gate driver
@@ -57,6 +74,7 @@ xlsn2  lsn   q     GND  GND   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=
 xlsn3  lsb   ph1b  GND  GND   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 8 um, holds lsb low between pulses
 xlsn4  lsb   qb    GND  GND   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 8 um, holds lsb low between pulses
 xlsp1  lsx1  PH1   VCASC VCASC sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, limits the fight
+xlsp5  lsx1  q     VCASC VCASC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts lsa once the latch clears with PH1 still high, weak to add little to the fight
 xlsp2  lsa   lsb   lsx1 VCASC sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled load
 xlsp3  lsx2  ph1b  VCASC VCASC sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, limits the fight
 xlsp4  lsb   lsa   lsx2 VCASC sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled load
