@@ -18,7 +18,7 @@ from . import measure, raw
 # switch carries well under a milliampere.
 
 ON_TIME = {"window": (1.5e-6, 5e-6), "held": (3e-6, 5e-6)}
-SAG = {"sag": (2e-6, 12e-6), "input_back": 12e-6, "clock_stop": 19e-6, "clock_back": 22e-6, "stop": 28e-6}
+SAG = {"sag": (2e-6, 10e-6), "input_back": 10e-6, "clock_stop": 24e-6, "clock_back": 27e-6, "stop": 32e-6}
 GATE_LEVEL = 0.3
 TARGET_VOLTS = 2.40
 BAND = 0.02

@@ -58,14 +58,18 @@ xsub_precharge  GND VCASC  VIN            sky130_fd_pr__pnp_05v5_W0p68L0p68 m=38
 * The rectifier's NMOS diode has its deep n-well on LX, over the substrate.
 xsub_diode_well GND LX     sky130_fd_pr__model__parasitic__diode_ps2dn area=4700 perim=275 $ 150 gates of 20 um in three rows, 65 x 72 um with its ring
 * The pump's switch pfets inject at each plate edge, when a drain rises above
-* its well before the channel turns on. The pump's deep n-wells sit on their
-* own p-wells, so that junction has no bias and only the deep n-well to
-* substrate remains, reverse-biased.
+* its well before the channel turns on, which the pump's start-up clamps keep
+* small. The pump's deep n-wells sit on their own p-wells, so that junction
+* has no bias and only the deep n-well to substrate remains, reverse-biased.
 xsub_pump_p1a   GND xpump.vmid xpump.n1a  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp1a drains on n1a, well on vmid
 xsub_pump_p1b   GND xpump.vmid xpump.n1b  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp1b drains on n1b, well on vmid
 xsub_pump_p2a   GND VPUMP      xpump.n2a  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp2a drains on n2a, well on VPUMP
 xsub_pump_p2b   GND VPUMP      xpump.n2b  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=125 $ 58 um2, xp2b drains on n2b, well on VPUMP
 xsub_pump_well1 GND VBOOST     sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=122 $ stage-1 nfet pair, 25 x 36 um with its ring
 xsub_pump_well2 GND xpump.vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=122 $ stage-2 nfet pair, 25 x 36 um with its ring
+xsub_clamp_1a   GND xpump.n1a  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90 $ each clamp 25 x 20 um with its ring
+xsub_clamp_1b   GND xpump.n1b  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
+xsub_clamp_2a   GND xpump.n2a  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
+xsub_clamp_2b   GND xpump.n2b  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
 
 .ends awalift

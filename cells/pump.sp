@@ -50,4 +50,14 @@ xn2b  n2b  n2a  vmid   vmid   sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=
 xp2a  n2a  n2b  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=240 ps=240
 xp2b  n2b  n2a  VPUMP  VPUMP  sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=240 ps=240
 
+* start-up clamps
+* While VBOOST is too low for the pfets, each flying node rises above the stage
+* output at every plate edge and the pfet drain junction carries the charge,
+* most of it into the substrate through its vertical PNP. An nfet diode in a
+* deep n-well on its own anode clamps the node first and delivers it all.
+xd1a  n1a  n1a  vmid   n1a    sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=120 ps=120 $ switch size, deep n-well on the anode
+xd1b  n1b  n1b  vmid   n1b    sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=120 ps=120
+xd2a  n2a  n2a  VPUMP  n2a    sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=120 ps=120
+xd2b  n2b  n2b  VPUMP  n2b    sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=120 ps=120
+
 .ends pump

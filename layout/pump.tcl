@@ -307,6 +307,51 @@ foreach {net x} $rail_x {
     rect m3 $x $switch_low [expr {$x + 4}] $switch_high
 }
 
+# Start-up clamps above the switches: one nfet diode from each flying node
+# to its stage output, in a deep n-well of its own tied with its p-well,
+# drain and gate to the anode. The b buses and the vmid and VPUMP rails are
+# carried up to reach them.
+set clamp_x -53.75
+set clamp_rows {xd1a 350 n1a vmid xd1b 378 n1b vmid xd2a 406 n2a VPUMP xd2b 434 n2b VPUMP}
+foreach {bus top} {n1b 392 n2b 448} {
+    rect m4 [dict get $bus_x $bus] $switch_high [expr {[dict get $bus_x $bus] + $bus_width}] $top
+}
+foreach {net top} {vmid 392 VPUMP 448} {
+    rect m3 [dict get $rail_x $net] $switch_high [expr {[dict get $rail_x $net] + 4}] $top
+}
+foreach {name y anode cathode} $clamp_rows {
+    mos $name nfet_g5v0d10v5 10 0.5 20 $switch_x $y
+    set bus [dict get $bus_x $anode]
+    set rail [dict get $rail_x $cathode]
+
+    bar $name 1 0.5 2.5 [expr {$bus + 1.3}]
+    onto_bus $bus [expr {$y + 0.5}] [expr {$y + 2.5}]
+    bar $name 0 -2.5 -0.5 [expr {$rail + 1.0}]
+    via via2 [expr {$rail + 0.5}] [expr {$y - 2.4}] [expr {$rail + 3.5}] [expr {$y - 0.6}]
+
+    # gate, guard ring and deep n-well ring joined on metal 1 at the right
+    strap $name 1 $clamp_x
+    set gy [padline $name 1]
+    set wy [guardline $name 1]
+    set y1 [expr {$y - 10}]
+    set y2 [expr {$y + 10}]
+    set ty [expr {$y2 + 0.03}]
+    rect m1 [get $name x] [expr {$wy - 0.115}] [expr {$clamp_x + 0.13}] [expr {$wy + 0.115}]
+    rect m1 [expr {$clamp_x - 0.13}] $gy [expr {$clamp_x + 0.13}] [expr {$ty + 0.145}]
+    rect m2 [expr {$clamp_x - 0.13}] [expr {$gy - 0.25}] [expr {$bus + 1.3}] [expr {$gy + 0.25}]
+    onto_bus $bus [expr {$gy - 0.25}] [expr {$gy + 0.25}]
+
+    set x1 -84.5
+    set x2 -59.5
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    units internal
+    sky130::mvdeep_nwell_draw
+    units microns
+    rect pwell [expr {$x1 + 1.05}] [expr {$y1 + 1.05}] [expr {$x2 - 1.05}] [expr {$y2 - 1.05}]
+    rect m1 [expr {$x1 + 1.0}] [expr {$ty - 0.145}] [expr {$clamp_x + 0.13}] [expr {$ty + 0.145}]
+    rect mcon [expr {$x1 + 1.0}] [expr {$ty - 0.085}] [expr {$x2 - 1.0}] [expr {$ty + 0.085}]
+}
+
 # ---------------------------------------------------------------------------
 # Rows of logic
 # ---------------------------------------------------------------------------

@@ -111,10 +111,10 @@ def test_garbled_run_fails(tmp_path):
 
 
 def test_sag_figures(tmp_path):
-    time = numpy.linspace(0, 28e-6, 28001)
+    time = numpy.linspace(0, 32e-6, 32001)
     vout = numpy.full_like(time, 2.40)
-    vout[(time > 8e-6) & (time < 14e-6)] = 1.9
-    vout[(time > 20e-6) & (time < 23e-6)] = 2.30
+    vout[(time > 8e-6) & (time < 12e-6)] = 1.9
+    vout[(time > 25e-6) & (time < 28e-6)] = 2.30
     amps = numpy.where((time > 4e-6) & (time < 5e-6), 12e-3, 3e-3)
     rawfile.write(tmp_path / "input_sag.raw", {"time": time, "v(vout)": vout, "i(vmeas)": amps})
     figures = on_time.input_sag(tmp_path)
