@@ -283,8 +283,10 @@ foreach {name type y drain gate source} $switch_rows {
 }
 
 # Deep n-wells: the kit's ring around each NMOS pair, its p-well filled in,
-# tied to VPUMP along the top.
-foreach {y1 y2} {180 216 256 292} {
+# tied along the top to the pair's own source and p-well. A deep n-well on
+# VPUMP would forward-bias against a p-well on VBOOST while the pump starts,
+# and the PNP under it would send most of that current to the substrate.
+foreach {y1 y2 net} {180 216 VBOOST 256 292 vmid} {
     set x1 -84.5
     set x2 -59.5
     # the kit's procedure reads the box in internal units
@@ -297,12 +299,57 @@ foreach {y1 y2} {180 216 256 292} {
     rect m1 -93.8 [expr {$ty - 0.145}] [expr {$x2 - 1.0}] [expr {$ty + 0.145}]
     rect mcon [expr {$x1 + 1.0}] [expr {$ty - 0.085}] [expr {$x2 - 1.0}] [expr {$ty + 0.085}]
     via via1 -93.8 [expr {$ty - 0.13}] -93.3 [expr {$ty + 0.13}]
-    rect m2 [dict get $rail_x VPUMP] [expr {$ty - 0.2}] -93.3 [expr {$ty + 0.2}]
-    via via2 [expr {[dict get $rail_x VPUMP] + 0.5}] [expr {$ty - 0.15}] [expr {[dict get $rail_x VPUMP] + 3.5}] [expr {$ty + 0.15}]
+    rect m2 [dict get $rail_x $net] [expr {$ty - 0.2}] -93.3 [expr {$ty + 0.2}]
+    via via2 [expr {[dict get $rail_x $net] + 0.5}] [expr {$ty - 0.15}] [expr {[dict get $rail_x $net] + 3.5}] [expr {$ty + 0.15}]
 }
 
 foreach {net x} $rail_x {
     rect m3 $x $switch_low [expr {$x + 4}] $switch_high
+}
+
+# Start-up clamps above the switches: one nfet diode from each flying node
+# to its stage output, in a deep n-well of its own tied with its p-well,
+# drain and gate to the anode. The b buses and the vmid and VPUMP rails are
+# carried up to reach them.
+set clamp_x -53.75
+set clamp_rows {xd1a 350 n1a vmid xd1b 378 n1b vmid xd2a 406 n2a VPUMP xd2b 434 n2b VPUMP}
+foreach {bus top} {n1b 392 n2b 448} {
+    rect m4 [dict get $bus_x $bus] $switch_high [expr {[dict get $bus_x $bus] + $bus_width}] $top
+}
+foreach {net top} {vmid 392 VPUMP 448} {
+    rect m3 [dict get $rail_x $net] $switch_high [expr {[dict get $rail_x $net] + 4}] $top
+}
+foreach {name y anode cathode} $clamp_rows {
+    mos $name nfet_g5v0d10v5 10 0.5 20 $switch_x $y
+    set bus [dict get $bus_x $anode]
+    set rail [dict get $rail_x $cathode]
+
+    bar $name 1 0.5 2.5 [expr {$bus + 1.3}]
+    onto_bus $bus [expr {$y + 0.5}] [expr {$y + 2.5}]
+    bar $name 0 -2.5 -0.5 [expr {$rail + 1.0}]
+    via via2 [expr {$rail + 0.5}] [expr {$y - 2.4}] [expr {$rail + 3.5}] [expr {$y - 0.6}]
+
+    # gate, guard ring and deep n-well ring joined on metal 1 at the right
+    strap $name 1 $clamp_x
+    set gy [padline $name 1]
+    set wy [guardline $name 1]
+    set y1 [expr {$y - 10}]
+    set y2 [expr {$y + 10}]
+    set ty [expr {$y2 + 0.03}]
+    rect m1 [get $name x] [expr {$wy - 0.115}] [expr {$clamp_x + 0.13}] [expr {$wy + 0.115}]
+    rect m1 [expr {$clamp_x - 0.13}] $gy [expr {$clamp_x + 0.13}] [expr {$ty + 0.145}]
+    rect m2 [expr {$clamp_x - 0.13}] [expr {$gy - 0.25}] [expr {$bus + 1.3}] [expr {$gy + 0.25}]
+    onto_bus $bus [expr {$gy - 0.25}] [expr {$gy + 0.25}]
+
+    set x1 -84.5
+    set x2 -59.5
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    units internal
+    sky130::mvdeep_nwell_draw
+    units microns
+    rect pwell [expr {$x1 + 1.05}] [expr {$y1 + 1.05}] [expr {$x2 - 1.05}] [expr {$y2 - 1.05}]
+    rect m1 [expr {$x1 + 1.0}] [expr {$ty - 0.145}] [expr {$clamp_x + 0.13}] [expr {$ty + 0.145}]
+    rect mcon [expr {$x1 + 1.0}] [expr {$ty - 0.085}] [expr {$x2 - 1.0}] [expr {$ty + 0.085}]
 }
 
 # ---------------------------------------------------------------------------
@@ -519,6 +566,34 @@ foreach {net x} $power_x {
 set x [dict get $power_x VBOOST]
 rect m3 $x 177 [expr {[dict get $rail_x VBOOST] + 4}] 179
 via via3 [expr {$x + 0.5}] 177.2 [expr {$x + 5.5}] 178.8
+
+# ---------------------------------------------------------------------------
+# Substrate tap ring
+# ---------------------------------------------------------------------------
+# A tap ring round the whole pump collects what its well junctions inject,
+# 3 um clear of everything else. Its left side runs under the GND rail, with
+# a via stack up to that rail every 40 um.
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+select clear
+set ring_left [expr {[dict get $power_x GND] + 0.5}]
+set ring_right [expr {$x2 + 3.0}]
+set ring_bottom [expr {$y1 - 3.0}]
+set ring_top [expr {$y2 + 3.0}]
+foreach {layer half} {psd 0.42 psc 0.17 locali 0.3 mcon 0.17 m1 1.0} {
+    foreach {xa ya xb yb} [list \
+        $ring_left $ring_bottom $ring_right $ring_bottom \
+        $ring_left $ring_top $ring_right $ring_top \
+        $ring_left $ring_bottom $ring_left $ring_top \
+        $ring_right $ring_bottom $ring_right $ring_top] {
+        rect $layer [expr {$xa + 1.0 - $half}] [expr {$ya - $half}] [expr {$xb + 1.0 + $half}] [expr {$yb + $half}]
+    }
+}
+for {set y -40} {$y < 660} {incr y 40} {
+    stack [expr {$ring_left + 1.0}] $y 1 4 0.3
+}
+rect m4 [dict get $power_x GND] $ring_bottom [expr {[dict get $power_x GND] + 6}] $ring_top
 
 # ---------------------------------------------------------------------------
 # Ports and output
