@@ -30,3 +30,19 @@ rclk    drive  clk    1k
 vsrc    src    0      {level}
 rref    src    vref   10k
 .ends reference
+
+* electromagnetic harvester coil between ac1 and ac2
+* The EMF starts at zero and rises, so ac1 leads in the first half-cycle.
+.subckt coil ac1 ac2 params: emf=0.9 freq=100
+vemf    emf    ac2    sin(0 {emf} {freq})
+rcoil   emf    lc     10
+lcoil   lc     end    0.5m
+vmeas   end    ac1    0
+.ends coil
+
+* off-core storage on VIN, 220 uF with its ESR beside the 1 uF board capacitor
+.subckt storage vin
+cstore  vin    esr    220u
+resr    esr    0      50m
+cboard  vin    0      1u
+.ends storage

@@ -1,0 +1,192 @@
+* ---------------------------------------------------------------------------
+* input_rectifier.sp   Full-wave rectifier from the harvester coil to VIN
+* ---------------------------------------------------------------------------
+.subckt input_rectifier AC1 AC2 VIN VDDH RUN VOUT VREF GND
+
+* ---------------------------------------------------------------------------
+* Power devices
+* ---------------------------------------------------------------------------
+
+* lower pair, gates cross-coupled
+xlow1   AC1    AC2    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=4000 $ 20 mm, 0.43 Ohm at tt and 0.83 Ohm at ss with 0.7 V on the gate
+xlow2   AC2    AC1    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=4000 $ 20 mm, 0.43 Ohm at tt and 0.83 Ohm at ss with 0.7 V on the gate
+
+* upper switches
+xhigh1  AC1    gate1  VIN    well1  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=5000 $ 25 mm, 0.84 Ohm at tt and 1.46 Ohm at ss with 0.7 V of drive
+xhigh2  AC2    gate2  VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=5000 $ 25 mm, 0.84 Ohm at tt and 1.46 Ohm at ss with 0.7 V of drive
+
+* well selectors
+* Each well follows the higher of its pin and VIN, so that no p+ on either
+* side forward-biases into it once the two differ by a threshold.
+xwell1a well1  VIN    AC1    well1  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=4    $ only charges the well
+xwell1b well1  AC1    VIN    well1  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=4    $ only charges the well
+xwell2a well2  VIN    AC2    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=4    $ only charges the well
+xwell2b well2  AC2    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=4    $ only charges the well
+
+* ---------------------------------------------------------------------------
+* Passive path
+* ---------------------------------------------------------------------------
+* Upper pfets gated by the opposite pin carry the cold start until RUN. They
+* conduct backwards near each crossing and from VIN to the grounded pins in
+* DC mode, so they are kept weak and RUN opens them once VBOOST takes over.
+
+xpas1   AC1    AC2    pas1   well1  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=40   $ 0.2 mm, 100 Ohm at tt
+xpen1   pas1   RUN    VIN    well1  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=40   $ 0.2 mm, 100 Ohm at tt
+xpas2   AC2    AC1    pas2   well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=40   $ 0.2 mm, 100 Ohm at tt
+xpen2   pas2   RUN    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=40   $ 0.2 mm, 100 Ohm at tt
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+
+xbiasr  VDDH   biasr  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 0.5 MOhm
+xbiasr2 biasr  nbias  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 1 MOhm in all, 0.6 to 1 uA
+xbiasn  nbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ same size as the sinks
+xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ feeds the pfet mirror
+xbiasp  pbias  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ second-stage loads
+
+* ---------------------------------------------------------------------------
+* Pin comparators
+* ---------------------------------------------------------------------------
+* Common-gate pairs with their sources on the pin and on VIN. The pair shares
+* the selected well, so the bulks match near the crossing. While the switch is
+* off a second sink holds the turn-on about 25 mV above VIN. Without it the
+* pin falls back to VIN at each turn-on and the switch chatters.
+
+xref1   cg1    cg1    VIN    well1  sky130_fd_pr__pfet_01v8_lvt w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ 20 um2 for matching
+xsen1   cmp1   cg1    AC1    well1  sky130_fd_pr__pfet_01v8_lvt w=11   l=2    ad=3.19  as=3.19  pd=22.58 ps=22.58          $ 10 % wider against the second stage's trip, ends conduction near 1.5 mV of reverse drop
+xrsk1   cg1    nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
+xssk1   cmp1   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
+xhsk1   hys1   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ doubles the sense sink while off
+xhsw1   cmp1   onb1   hys1   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ opens once the switch is on
+xamp1   amp1   cmp1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ second stage, low when the pin leads VIN
+xald1   amp1   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror load
+
+xref2   cg2    cg2    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ 20 um2 for matching
+xsen2   cmp2   cg2    AC2    well2  sky130_fd_pr__pfet_01v8_lvt w=11   l=2    ad=3.19  as=3.19  pd=22.58 ps=22.58          $ 10 % wider against the second stage's trip, ends conduction near 1.5 mV of reverse drop
+xrsk2   cg2    nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
+xssk2   cmp2   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
+xhsk2   hys2   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ doubles the sense sink while off
+xhsw2   cmp2   onb2   hys2   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ opens once the switch is on
+xamp2   amp2   cmp2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ second stage, low when the pin leads VIN
+xald2   amp2   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror load
+
+* ---------------------------------------------------------------------------
+* Over-voltage stop
+* ---------------------------------------------------------------------------
+* The tap sits at VIN + 0.294 (VOUT - VIN), so it meets VREF at VIN = 0.70 V
+* with VOUT at 2.40 V. While VOUT is still low the threshold lies far above
+* the input range, so the stop never holds off a start. While stopped the
+* tap moves up by 14 mV, so VIN must fall to 0.68 V to release it.
+
+xovt1   VOUT   ovt1   GND           sky130_fd_pr__res_high_po   w=0.35 l=600                                                $ 0.6 MOhm
+xovt2   ovt1   ovhys  GND           sky130_fd_pr__res_high_po   w=0.35 l=554                                                $ 1.2 MOhm above the tap
+xovt3   ovhys  ovtap  GND           sky130_fd_pr__res_high_po   w=0.35 l=46                                                 $ shorted while stopped
+xovhs   ovtap  stopb  ovhys  ovhys  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ release 20 mV lower in VIN
+xovb    ovtap  VIN    GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 0.5 MOhm below, 1 uA from VOUT
+
+* comparator on VOUT
+xovbr   VOUT   ovbn   GND           sky130_fd_pr__res_high_po   w=0.35 l=1500                                               $ 1.5 MOhm, 1 uA
+xovbd   ovbn   ovbn   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ tail mirror
+xovtl   ovtail ovbn   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA tail
+xovin   ovout  ovtap  ovtail GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, tap side
+xovrf   ovmir  VREF   ovtail GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, reference side
+xovmd   ovmir  ovmir  VOUT   VOUT   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror
+xovmo   ovout  ovmir  VOUT   VOUT   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror, output low once VIN is high
+
+* shift down to VDDH
+xovsn   stop   ovout  GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pulls stop low while VIN is in range
+xovsp   stop   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA pull-up
+xstpp   stopb  stop   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+
+* ---------------------------------------------------------------------------
+* Gate drive
+* ---------------------------------------------------------------------------
+* on = pin ahead of VIN and RUN. The output stage is kept weak for edges of
+* about 2 us. Faster edges couple through the switch's gate-drain capacitance
+* into the pin, which rings with the coil and retriggers the comparator.
+* While stopped the pull-down is opened and a weak pull-up turns the switch
+* off over tens of microseconds, so the coil current falls slowly and never
+* kicks the pin.
+
+xrnbp   runb   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xrnbn   runb   RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+
+* on latch, onb = not (RUN and other off and (lead or (on and not (lag and armed))))
+* A pin edge can set one side while the other conducts, which shorts VIN to
+* ground through both pairs, so each side waits for the other to be off.
+* The comparator may end conduction only once armed, about 50 us after the
+* turn-on. Until the coil current has built up, the gate edge pulls the pin
+* below VIN through the switch's gate-drain capacitance and would end it.
+
+xlda1p  lead1  amp1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xlda1n  lead1  amp1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xrst1pa rstb1  amp1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1pb rstb1  arm1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1na rstb1  amp1   rstx1  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1nb rstx1  arm1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xlt1nr  onb1   RUN    lt1i   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
+xlt1ni  lt1i   onb2   lt1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other side off in series
+xlt1nl  lt1a   lead1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, set branch
+xlt1no  lt1a   on1    lt1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
+xlt1nh  lt1b   rstb1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
+xlt1pr  onb1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, RUN low
+xlt1pi  onb1   onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other side on
+xlt1pl  onb1   lead1  lt1c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, lead in series
+xlt1po  lt1c   on1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
+xlt1ph  lt1c   rstb1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
+xon1p   on1    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
+xon1n   on1    onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
+xdl1pa  dl1a   onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl1pb  dl1b   onb1   dl1a   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl1pc  dl1c   onb1   dl1b   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl1pd  dly1   onb1   dl1c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl1n   dly1   onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
+xdl1c   GND    dly1   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=12   $ 10 pF, about 50 us
+xar1ap  arb1   dly1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xar1an  arb1   dly1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xar1bp  arm1   arb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xar1bn  arm1   arb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+
+xlda2p  lead2  amp2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xlda2n  lead2  amp2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xrst2pa rstb2  amp2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2pb rstb2  arm2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2na rstb2  amp2   rstx2  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2nb rstx2  arm2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xlt2nr  onb2   RUN    lt2i   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
+xlt2ni  lt2i   onb1   lt2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other side off in series
+xlt2nl  lt2a   lead2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, set branch
+xlt2no  lt2a   on2    lt2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
+xlt2nh  lt2b   rstb2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
+xlt2pr  onb2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, RUN low
+xlt2pi  onb2   onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other side on
+xlt2pl  onb2   lead2  lt2c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, lead in series
+xlt2po  lt2c   on2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
+xlt2ph  lt2c   rstb2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
+xon2p   on2    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
+xon2n   on2    onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
+xdl2pa  dl2a   onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl2pb  dl2b   onb2   dl2a   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl2pc  dl2c   onb2   dl2b   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl2pd  dly2   onb2   dl2c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl2n   dly2   onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
+xdl2c   GND    dly2   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=12   $ 10 pF, about 50 us
+xar2ap  arb2   dly2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xar2an  arb2   dly2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xar2bp  arm2   arb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xar2bn  arm2   arb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+
+* output stages
+xgt1p   gate1  on1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ about 60 uA, a 2 us edge on 100 pF
+xgt1na  gate1  on1    gate1x GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ series pair, about 60 uA
+xgt1nb  gate1x stopb  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ series pair, opened by the stop
+xgt1w   gate1  GND    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ slow turn-off while stopped
+
+xgt2p   gate2  on2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ about 60 uA, a 2 us edge on 100 pF
+xgt2na  gate2  on2    gate2x GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ series pair, about 60 uA
+xgt2nb  gate2x stopb  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ series pair, opened by the stop
+xgt2w   gate2  GND    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ slow turn-off while stopped
+
+.ends input_rectifier
