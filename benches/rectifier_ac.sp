@@ -24,6 +24,10 @@ xreference vref reference level={vref}
 
 xdut    ac1 ac2 vinr vddh vddh vout vref 0 input_rectifier
 
+* measurement window, the last counted cycles, read back by the control block
+vbegin  tbegin 0      {(cycles - counted) / freq}
+vend    tend   0      {cycles / freq}
+
 * powers
 bpins   ppins  0      v = (v(ac1) - v(ac2)) * i(v.xcoil.vmeas)
 bsupply psup   0      v = -v(vddh) * i(vvddh) - v(vout) * i(vout)
@@ -36,16 +40,8 @@ brev    qrev   0      v = max(-i(vrect), 0)
 
 .ic v(vin)={vin_start} v(vinr)={vin_start}
 
-.meas tran vin_min_v   min v(vin)   from={(cycles - counted) / freq} to={cycles / freq}
-.meas tran vin_max_v   max v(vin)   from={(cycles - counted) / freq} to={cycles / freq}
-.meas tran e_pins      integ v(ppins) from={(cycles - counted) / freq} to={cycles / freq}
-.meas tran e_supply    integ v(psup)  from={(cycles - counted) / freq} to={cycles / freq}
-.meas tran e_vin       integ v(pvin)  from={(cycles - counted) / freq} to={cycles / freq}
-.meas tran q_forward   integ v(qfwd)  from={(cycles - counted) / freq} to={cycles / freq}
-.meas tran q_reverse   integ v(qrev)  from={(cycles - counted) / freq} to={cycles / freq}
-
-.save v(vin) v(ac1) v(ac2) i(v.xcoil.vmeas) i(vrect) v(xdut.gate1) v(xdut.gate2) v(xdut.stop)
-+ v(ppins) v(psup) v(pvin) v(qfwd) v(qrev)
+.save v(vin) v(ac1) v(ac2) i(v.xcoil.vmeas) i(vrect) v(xdut.gate1) v(xdut.gate2) v(xdut.stop) v(xdut.onb1) v(xdut.onb2)
++ v(ppins) v(psup) v(pvin) v(qfwd) v(qrev) v(tbegin) v(tend)
 
 .tran {0.02 / freq} {cycles / freq} 0 {0.002 / freq}
 
@@ -53,6 +49,15 @@ brev    qrev   0      v = max(-i(vrect), 0)
 set num_threads=1
 run
 write rectifier_ac.raw
+let begin = v(tbegin)[0]
+let end = v(tend)[0]
+meas tran vin_min_v min v(vin) from=$&begin to=$&end
+meas tran vin_max_v max v(vin) from=$&begin to=$&end
+meas tran e_pins integ v(ppins) from=$&begin to=$&end
+meas tran e_supply integ v(psup) from=$&begin to=$&end
+meas tran e_vin integ v(pvin) from=$&begin to=$&end
+meas tran q_forward integ v(qfwd) from=$&begin to=$&end
+meas tran q_reverse integ v(qrev) from=$&begin to=$&end
 let efficiency_pct = 100 * e_vin / (e_pins + e_supply)
 let reverse_pct = 100 * q_reverse / q_forward
 print efficiency_pct reverse_pct

@@ -41,35 +41,59 @@ xpen2   pas2   RUN    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad
 
 xbiasr  VDDH   biasr  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 0.5 MOhm
 xbiasr2 biasr  nbias  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 1 MOhm in all, 0.6 to 1 uA
-xbiasn  nbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ same size as the sinks
-xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ feeds the pfet mirror
+xbiasn  nbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ same size as the sinks
+xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ feeds the pfet mirror
 xbiasp  pbias  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ second-stage loads
 
 * ---------------------------------------------------------------------------
 * Pin comparators
 * ---------------------------------------------------------------------------
 * Common-gate pairs with their sources on the pin and on VIN. The pair shares
-* the selected well, so the bulks match near the crossing. While the switch is
-* off a second sink holds the turn-on about 25 mV above VIN. Without it the
-* pin falls back to VIN at each turn-on and the switch chatters.
+* the selected well, so the bulks match near the crossing. A pfet pair then
+* compares cmp with cg, which meet exactly when the pin equals VIN, so the
+* second stage adds no trip offset at any corner. While the switch is off a
+* second sink holds the turn-on about 25 mV above VIN. Without it the pin
+* falls back to VIN at each turn-on and the switch chatters.
 
-xref1   cg1    cg1    VIN    well1  sky130_fd_pr__pfet_01v8_lvt w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ 20 um2 for matching
-xsen1   cmp1   cg1    AC1    well1  sky130_fd_pr__pfet_01v8_lvt w=11   l=2    ad=3.19  as=3.19  pd=22.58 ps=22.58          $ 10 % wider against the second stage's trip, ends conduction near 1.5 mV of reverse drop
-xrsk1   cg1    nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
-xssk1   cmp1   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
-xhsk1   hys1   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ doubles the sense sink while off
+xref1   cg1    cg1    VIN    well1  sky130_fd_pr__pfet_01v8_lvt w=80   l=2    ad=23.2  as=23.2  pd=160.58 ps=160.58        $ 160 um2 for matching, weak inversion keeps cg clear of ground at ss
+xsen1   cmp1   cg1    AC1    well1  sky130_fd_pr__pfet_01v8_lvt w=82   l=2    ad=23.78 as=23.78 pd=164.58 ps=164.58        $ 2.5 % wider, ends conduction at 1.1 to 1.5 mV of reverse drop
+xrsk1   cg1    nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ long sink, low gm for matching
+xssk1   cmp1   nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ long sink, low gm for matching
+xhsk1   hys1   nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ doubles the sense sink while off
 xhsw1   cmp1   onb1   hys1   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ opens once the switch is on
-xamp1   amp1   cmp1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ second stage, low when the pin leads VIN
-xald1   amp1   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror load
+xdt1    tail1  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ second-stage tail
+xdp1a   amp1   cmp1   tail1  tail1  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, 10 um2
+xdp1b   mir1   cg1    tail1  tail1  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, 10 um2
+xdm1a   amp1   mir1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror, amp low when the pin leads VIN
+xdm1b   mir1   mir1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror
+xlda1p  lead1  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ current-source load, amp swings only to the tail
+xlda1n  lead1  amp1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ third stage, full swing
+xlag1p  lag1   lead1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xlag1n  lag1   lead1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 
-xref2   cg2    cg2    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ 20 um2 for matching
-xsen2   cmp2   cg2    AC2    well2  sky130_fd_pr__pfet_01v8_lvt w=11   l=2    ad=3.19  as=3.19  pd=22.58 ps=22.58          $ 10 % wider against the second stage's trip, ends conduction near 1.5 mV of reverse drop
-xrsk2   cg2    nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
-xssk2   cmp2   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ long sink, low gm for matching
-xhsk2   hys2   nbias  GND    GND    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ doubles the sense sink while off
+xref2   cg2    cg2    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=80   l=2    ad=23.2  as=23.2  pd=160.58 ps=160.58        $ 160 um2 for matching, weak inversion keeps cg clear of ground at ss
+xsen2   cmp2   cg2    AC2    well2  sky130_fd_pr__pfet_01v8_lvt w=82   l=2    ad=23.78 as=23.78 pd=164.58 ps=164.58        $ 2.5 % wider, ends conduction at 1.1 to 1.5 mV of reverse drop
+xrsk2   cg2    nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ long sink, low gm for matching
+xssk2   cmp2   nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ long sink, low gm for matching
+xhsk2   hys2   nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ doubles the sense sink while off
 xhsw2   cmp2   onb2   hys2   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ opens once the switch is on
-xamp2   amp2   cmp2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ second stage, low when the pin leads VIN
-xald2   amp2   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror load
+xdt2    tail2  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ second-stage tail
+xdp2a   amp2   cmp2   tail2  tail2  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, 10 um2
+xdp2b   mir2   cg2    tail2  tail2  sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, 10 um2
+xdm2a   amp2   mir2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror, amp low when the pin leads VIN
+xdm2b   mir2   mir2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror
+xlda2p  lead2  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ current-source load, amp swings only to the tail
+xlda2n  lead2  amp2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ third stage, full swing
+xlag2p  lag2   lead2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xlag2n  lag2   lead2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+
+* other pin low
+* A side may conduct only while the opposite pin is below about 0.37 V. With
+* that pin high its lower nfet conducts, and the upper switch would short VIN.
+xolw1p  low1    AC2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ weak, trips near 0.37 V at every corner
+xolw1n  low1    AC2    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58          $ strong
+xolw2p  low2    AC1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ weak, trips near 0.37 V at every corner
+xolw2n  low2    AC1    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58          $ strong
 
 * ---------------------------------------------------------------------------
 * Over-voltage stop
@@ -113,27 +137,23 @@ xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 xrnbp   runb   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xrnbn   runb   RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 
-* on latch, onb = not (RUN and other off and (lead or (on and not (lag and armed))))
-* A pin edge can set one side while the other conducts, which shorts VIN to
-* ground through both pairs, so each side waits for the other to be off.
+* on latch, onb = not (RUN and low and (lead or (on and not (lag and armed))))
 * The comparator may end conduction only once armed, about 50 us after the
 * turn-on. Until the coil current has built up, the gate edge pulls the pin
 * below VIN through the switch's gate-drain capacitance and would end it.
 
-xlda1p  lead1  amp1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
-xlda1n  lead1  amp1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
-xrst1pa rstb1  amp1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1pa rstb1  lag1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst1pb rstb1  arm1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst1na rstb1  amp1   rstx1  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1na rstb1  lag1   rstx1  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst1nb rstx1  arm1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xlt1nr  onb1   RUN    lt1i   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
-xlt1ni  lt1i   onb2   lt1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other side off in series
+xlt1nr  onb1   RUN    lt1s   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
+xlt1ns  lt1s   low1   lt1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other pin low in series
 xlt1nl  lt1a   lead1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, set branch
 xlt1no  lt1a   on1    lt1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
 xlt1nh  lt1b   rstb1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
 xlt1pr  onb1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, RUN low
-xlt1pi  onb1   onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other side on
 xlt1pl  onb1   lead1  lt1c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, lead in series
+xlt1ps  onb1   low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other pin high
 xlt1po  lt1c   on1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
 xlt1ph  lt1c   rstb1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
 xon1p   on1    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
@@ -149,20 +169,18 @@ xar1an  arb1   dly1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 xar1bp  arm1   arb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1bn  arm1   arb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 
-xlda2p  lead2  amp2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
-xlda2n  lead2  amp2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
-xrst2pa rstb2  amp2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2pa rstb2  lag2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst2pb rstb2  arm2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst2na rstb2  amp2   rstx2  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2na rstb2  lag2   rstx2  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst2nb rstx2  arm2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xlt2nr  onb2   RUN    lt2i   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
-xlt2ni  lt2i   onb1   lt2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other side off in series
+xlt2nr  onb2   RUN    lt2s   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
+xlt2ns  lt2s   low2   lt2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other pin low in series
 xlt2nl  lt2a   lead2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, set branch
 xlt2no  lt2a   on2    lt2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
 xlt2nh  lt2b   rstb2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
 xlt2pr  onb2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, RUN low
-xlt2pi  onb2   onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other side on
 xlt2pl  onb2   lead2  lt2c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, lead in series
+xlt2ps  onb2   low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other pin high
 xlt2po  lt2c   on2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
 xlt2ph  lt2c   rstb2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
 xon2p   on2    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
