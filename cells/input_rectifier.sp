@@ -127,35 +127,44 @@ xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 * ---------------------------------------------------------------------------
 * Gate drive
 * ---------------------------------------------------------------------------
-* on = pin ahead of VIN and RUN. The output stage is kept weak for edges of
-* about 2 us. Faster edges couple through the switch's gate-drain capacitance
+* The output stage is kept weak for edges of about 2 us. Faster edges couple through the switch's gate-drain capacitance
 * into the pin, which rings with the coil and retriggers the comparator.
 * While stopped the pull-down is opened and a weak pull-up turns the switch
 * off over tens of microseconds, so the coil current falls slowly and never
 * kicks the pin.
 
-xrnbp   runb   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
-xrnbn   runb   RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+* on latch
+* A NAND latch set by lead and low and reset by lag once armed, by the
+* opposite pin rising or by RUN. The comparator may end conduction only once
+* armed, about 4 us after the turn-on, while the gate edge still pulls the
+* pin about VIN through the switch's gate-drain capacitance.
 
-* on latch, onb = not (RUN and low and (lead or (on and not (lag and armed))))
-* The comparator may end conduction only once armed, about 50 us after the
-* turn-on. Until the coil current has built up, the gate edge pulls the pin
-* below VIN through the switch's gate-drain capacitance and would end it.
-
-xrst1pa rstb1  lag1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst1pb rstb1  arm1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst1na rstb1  lag1   rstx1  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst1nb rstx1  arm1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xlt1nr  onb1   RUN    lt1s   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
-xlt1ns  lt1s   low1   lt1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other pin low in series
-xlt1nl  lt1a   lead1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, set branch
-xlt1no  lt1a   on1    lt1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
-xlt1nh  lt1b   rstb1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
-xlt1pr  onb1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, RUN low
-xlt1pl  onb1   lead1  lt1c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, lead in series
-xlt1ps  onb1   low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other pin high
-xlt1po  lt1c   on1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
-xlt1ph  lt1c   rstb1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
+xlda1p2 sb1     lead1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xlow1p2 sb1     low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xrun1p2 sb1     RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xlda1n2 sb1     lead1  sx1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xlow1n2 sx1a    low1   sx1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xrun1n2 sx1b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xrst1pa rstb1   lag1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1pb rstb1   arm1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1na rstb1   lag1   rstx1  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1nb rstx1   arm1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xkp1a   keep1   rstb1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkp1b   keep1   low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkp1c   keep1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1a   keep1   rstb1  kx1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1b   kx1a    low1   kx1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1c   kx1b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xki1p   rb1     keep1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
+xki1n   rb1     keep1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
+xqa1p   q1      sb1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqb1p   q1      onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqa1n   q1      sb1    qx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqb1n   qx1     onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xna1p   onb1    rb1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xnb1p   onb1    q1     VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xna1n   onb1    rb1    nx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xnb1n   nx1     q1     GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xon1p   on1    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
 xon1n   on1    onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
 xdl1pa  dl1a   onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
@@ -163,26 +172,38 @@ xdl1pb  dl1b   onb1   dl1a   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad
 xdl1pc  dl1c   onb1   dl1b   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
 xdl1pd  dly1   onb1   dl1c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
 xdl1n   dly1   onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
-xdl1c   GND    dly1   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=12   $ 10 pF, about 50 us
+xdl1c   GND    dly1   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=1    $ 0.85 pF, about 4 us
 xar1ap  arb1   dly1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1an  arb1   dly1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1bp  arm1   arb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1bn  arm1   arb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 
-xrst2pa rstb2  lag2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst2pb rstb2  arm2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst2na rstb2  lag2   rstx2  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xrst2nb rstx2  arm2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
-xlt2nr  onb2   RUN    lt2s   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, RUN in series
-xlt2ns  lt2s   low2   lt2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, other pin low in series
-xlt2nl  lt2a   lead2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, set branch
-xlt2no  lt2a   on2    lt2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
-xlt2nh  lt2b   rstb2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pull-down, hold branch
-xlt2pr  onb2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, RUN low
-xlt2pl  onb2   lead2  lt2c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, lead in series
-xlt2ps  onb2   low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, other pin high
-xlt2po  lt2c   on2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
-xlt2ph  lt2c   rstb2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ pull-up, on or not reset
+xlda2p2 sb2     lead2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xlow2p2 sb2     low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xrun2p2 sb2     RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xlda2n2 sb2     lead2  sx2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xlow2n2 sx2a    low2   sx2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xrun2n2 sx2b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
+xrst2pa rstb2   lag2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2pb rstb2   arm2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2na rstb2   lag2   rstx2  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2nb rstx2   arm2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xkp2a   keep2   rstb2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkp2b   keep2   low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkp2c   keep2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2a   keep2   rstb2  kx2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2b   kx2a    low2   kx2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2c   kx2b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xki2p   rb2     keep2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
+xki2n   rb2     keep2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
+xqa2p   q2      sb2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqb2p   q2      onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqa2n   q2      sb2    qx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqb2n   qx2     onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xna2p   onb2    rb2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xnb2p   onb2    q2     VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xna2n   onb2    rb2    nx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xnb2n   nx2     q2     GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xon2p   on2    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
 xon2n   on2    onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
 xdl2pa  dl2a   onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
@@ -190,7 +211,7 @@ xdl2pb  dl2b   onb2   dl2a   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad
 xdl2pc  dl2c   onb2   dl2b   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
 xdl2pd  dly2   onb2   dl2c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
 xdl2n   dly2   onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
-xdl2c   GND    dly2   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=12   $ 10 pF, about 50 us
+xdl2c   GND    dly2   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=1    $ 0.85 pF, about 4 us
 xar2ap  arb2   dly2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar2an  arb2   dly2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar2bp  arm2   arb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
