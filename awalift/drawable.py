@@ -47,6 +47,7 @@ RESISTORS = {
 FIXED = {
     "sky130_fd_pr__pnp_05v5_w0p68l0p68",
     "sky130_fd_pr__pnp_05v5_w3p40l3p40",
+    "sky130_fd_pr__npn_05v5_w1p00l1p00",
 }
 
 # Estimated junctions of other devices, which no generator draws

@@ -20,6 +20,9 @@ xboostcap VBOOST GND                                      boost_cap
 * bias
 xbias     VREF VDDH   VPUMP ICMP IZCD IOTA GND            bias
 
+* AC input
+xinrect   AC1  AC2    VIN  VDDH RUN VOUT VREF GND        input_rectifier
+
 * pump and regulator
 xpump     VBOOST VPUMP PH1 PH2 GND                        pump
 xpumpcap  VPUMP GND                                       pump_cap
@@ -57,5 +60,16 @@ xsub_cascode_b  GND VCASC  xcascode.topb  sky130_fd_pr__pnp_05v5_W0p68L0p68 m=60
 xsub_precharge  GND VCASC  VIN            sky130_fd_pr__pnp_05v5_W0p68L0p68 m=38   $ 17.4 um2, pre-charge pfet sources on VIN, well on VCASC
 * The rectifier's NMOS diode has its deep n-well on LX, over the substrate.
 xsub_diode_well GND LX     sky130_fd_pr__model__parasitic__diode_ps2dn area=4700 perim=275 $ 150 gates of 20 um in three rows, 65 x 72 um with its ring
+
+* The input rectifier's pins dip below ground at each half-cycle start. The
+* upper pfets' p+ on each pin sits in a well that follows the higher of pin
+* and VIN, and the lower nfets' n+ on each pin lies in the substrate, where
+* the nearest n-well (the same well) collects it, estimated with the kit's NPN.
+xsub_inrect_ac1 GND xinrect.well1 AC1     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, upper switch, passive path and well selector drains on AC1
+xsub_inrect_ac2 GND xinrect.well2 AC2     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, the same on AC2
+xsub_inrect_vi1 GND xinrect.well1 VIN     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, upper switch and passive path sources on VIN, well 1
+xsub_inrect_vi2 GND xinrect.well2 VIN     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, the same in well 2
+xsub_inrect_n1  xinrect.well1 GND AC1 GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=5800 $ 5800 um2, lower nfet drains on AC1
+xsub_inrect_n2  xinrect.well2 GND AC2 GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=5800 $ 5800 um2, lower nfet drains on AC2
 
 .ends awalift

@@ -134,7 +134,8 @@ def test_table_matches_the_generators(tmp_path):
         for width in widths:
             wanted[f"{_generator(model)}_{width:.2f}".replace(".", "p")] = {"wmin": width, "wmax": width, "lmin": lmin}
     names = " ".join(wanted) + " " + " ".join(_generator(model).replace("w0p68l0p68", "W0p68L0p68")
-                                               .replace("w3p40l3p40", "W3p40L3p40") for model in drawable.FIXED)
+                                               .replace("w3p40l3p40", "W3p40L3p40")
+                                               .replace("w1p00l1p00", "W1p00L1p00") for model in drawable.FIXED)
     script = f"""foreach device {{{names}}} {{
     set values [sky130::sky130_fd_pr__${{device}}_defaults]
     foreach key {{wmin lmin wmax lmax class}} {{
@@ -147,7 +148,8 @@ def test_table_matches_the_generators(tmp_path):
     for device, limits in wanted.items():
         assert {key: float(found[device][key]) for key in limits} == pytest.approx(limits), device
     for model in drawable.FIXED:
-        device = _generator(model).replace("w0p68l0p68", "W0p68L0p68").replace("w3p40l3p40", "W3p40L3p40")
+        device = (_generator(model).replace("w0p68l0p68", "W0p68L0p68").replace("w3p40l3p40", "W3p40L3p40")
+                  .replace("w1p00l1p00", "W1p00L1p00"))
         assert found[device]["class"] == "bjt"
 
 
