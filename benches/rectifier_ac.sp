@@ -3,6 +3,7 @@
 * rectifier_ac.sp   Steady-state VIN, efficiency and reverse charge
 * ---------------------------------------------------------------------------
 .include sources.inc
+.include rectifier_saves.inc
 
 .param vref=1.2 vboost=1.40 emf=0.9 freq=100 pload=1.59m vin_start=0.68 cycles=4 counted=2
 
