@@ -136,8 +136,10 @@ xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 * on latch
 * A NAND latch set by lead and low and reset by lag once armed, by the
 * opposite pin rising or by RUN. The comparator may end conduction only once
-* armed, about 4 us after the turn-on, while the gate edge still pulls the
-* pin about VIN through the switch's gate-drain capacitance.
+* armed, about 3 us after the turn-on, while the gate edge still pulls the
+* pin about VIN through the switch's gate-drain capacitance. The delay is
+* charged through a resistor. A stack of long pfets leaves its inner nodes
+* floating while off, and the model charges them far above the rails.
 
 xlda1p2 sb1     lead1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
 xlow1p2 sb1     low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
@@ -167,12 +169,10 @@ xna1n   onb1    rb1    nx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 a
 xnb1n   nx1     q1     GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xon1p   on1    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
 xon1n   on1    onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
-xdl1pa  dl1a   onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
-xdl1pb  dl1b   onb1   dl1a   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
-xdl1pc  dl1c   onb1   dl1b   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
-xdl1pd  dly1   onb1   dl1c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl1p   dl1a    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ delay charge switch
+xdl1r   dl1a    dly1   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm on 3.4 pF, about 3 us
 xdl1n   dly1   onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
-xdl1c   GND    dly1   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=1    $ 0.85 pF, about 4 us
+xdl1c   GND    dly1   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4    $ 3.4 pF
 xar1ap  arb1   dly1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1an  arb1   dly1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1bp  arm1   arb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
@@ -206,12 +206,10 @@ xna2n   onb2    rb2    nx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 a
 xnb2n   nx2     q2     GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xon2p   on2    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
 xon2n   on2    onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
-xdl2pa  dl2a   onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
-xdl2pb  dl2b   onb2   dl2a   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
-xdl2pc  dl2c   onb2   dl2b   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
-xdl2pd  dly2   onb2   dl2c   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ starved stack, about 0.15 uA
+xdl2p   dl2a    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ delay charge switch
+xdl2r   dl2a    dly2   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm on 3.4 pF, about 3 us
 xdl2n   dly2   onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
-xdl2c   GND    dly2   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=1    $ 0.85 pF, about 4 us
+xdl2c   GND    dly2   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4    $ 3.4 pF
 xar2ap  arb2   dly2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar2an  arb2   dly2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar2bp  arm2   arb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
