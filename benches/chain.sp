@@ -30,6 +30,10 @@ rload      vout  0    10k
 + @q.xdut.xsub_cascode_a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_cascode_a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
 + @q.xdut.xsub_cascode_b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_cascode_b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
 + @q.xdut.xsub_precharge.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_precharge.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_inrect_ac1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_inrect_ac1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_inrect_ac2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_inrect_ac2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_inrect_vi1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_inrect_vi1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
++ @q.xdut.xsub_inrect_vi2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic] @q.xdut.xsub_inrect_vi2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[qbc]
 
 .control
 set num_threads=1
