@@ -20,6 +20,9 @@ xboostcap VBOOST GND                                      boost_cap
 * bias
 xbias     VREF VDDH   VPUMP ICMP IZCD IOTA GND            bias
 
+* AC input
+xinrect   AC1  AC2    VIN  VDDH RUN VOUT VREF GND        input_rectifier
+
 * pump and regulator
 xpump     VBOOST VPUMP PH1 PH2 GND                        pump
 xpumpcap  VPUMP GND                                       pump_cap
@@ -71,5 +74,16 @@ xsub_clamp_1a   GND xpump.n1a  sky130_fd_pr__model__parasitic__diode_ps2dn area=
 xsub_clamp_1b   GND xpump.n1b  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
 xsub_clamp_2a   GND xpump.n2a  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
 xsub_clamp_2b   GND xpump.n2b  sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
+
+* The input rectifier's pins dip below ground at each half-cycle start. The
+* upper pfets' p+ on each pin sits in a well that follows the higher of pin
+* and VIN, and the lower nfets' n+ on each pin lies in the substrate, where
+* the nearest n-well (the same well) collects it, estimated with the kit's NPN.
+xsub_inrect_ac1 GND xinrect.well1 AC1     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, upper switch, passive path and well selector drains on AC1
+xsub_inrect_ac2 GND xinrect.well2 AC2     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, the same on AC2
+xsub_inrect_vi1 GND xinrect.well1 VIN     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, upper switch and passive path sources on VIN, well 1
+xsub_inrect_vi2 GND xinrect.well2 VIN     sky130_fd_pr__pnp_05v5_W0p68L0p68 m=15810 $ 7310 um2, the same in well 2
+xsub_inrect_n1  xinrect.well1 GND AC1 GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=5800 $ 5800 um2, lower nfet drains on AC1
+xsub_inrect_n2  xinrect.well2 GND AC2 GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=5800 $ 5800 um2, lower nfet drains on AC2
 
 .ends awalift
