@@ -180,3 +180,122 @@ def settled(first, second, third, still=2e-3):
     if step == later or later / step <= 0 or later / step >= 1:
         raise FitError(f"the averages {first:g}, {second:g}, {third:g} do not settle")
     return third + later * (later / step) / (1 - later / step)
+
+
+# ---------------------------------------------------------------------------
+# Input rectifier
+# ---------------------------------------------------------------------------
+
+def path_line(drops, amps, low, high):
+    """Resistance and zero-current drop of a path from the samples carrying low to high amps."""
+    drops, amps = numpy.asarray(drops, dtype=float), numpy.asarray(amps, dtype=float)
+    inside = (amps >= low) & (amps <= high)
+    if inside.sum() < 5 or numpy.ptp(amps[inside]) <= 0:
+        raise FitError(f"fewer than five samples between {low:g} and {high:g} A")
+    resistance, drop = numpy.polyfit(amps[inside], drops[inside], 1)
+    if resistance <= 0:
+        raise FitError(f"a path resistance of {resistance:g} ohm, so a sign is swapped")
+    return float(resistance), float(drop)
+
+
+def turn_off(time, drops, amps, resistance, steepness=1.5):
+    """Drop across the active switch and its fall rate where a falling ramp opens it.
+
+    On the ramp the current falls at the drop's rate over the path resistance.
+    The opening is the steepest change of current after the peak, toward zero
+    from either side, traced back to where the change first grew steeper than
+    steepness times the ramp's own.
+    """
+    time, drops, amps = (numpy.asarray(wave, dtype=float) for wave in (time, drops, amps))
+    if time.size < 10:
+        raise FitError("a turn-off ramp of fewer than ten samples")
+    start = int(numpy.argmax(amps))
+    slope = numpy.diff(amps[start:]) / numpy.diff(time[start:])
+    if slope.size < 10:
+        raise FitError("fewer than ten samples after the peak current")
+    steepest = int(numpy.argmax(numpy.abs(slope)))
+    if steepest < 5:
+        raise FitError("the switch opens within five samples of the peak current")
+    rate = -numpy.polyfit(time[start:start + steepest], drops[start:start + steepest], 1)[0]
+    if rate <= 0:
+        raise FitError("the drop across the switch does not fall")
+    ramp = rate / resistance
+    if abs(slope[steepest]) < steepness * ramp:
+        raise FitError("the current never changes faster than the ramp, so the switch never opens")
+    first = steepest
+    while first > 0 and abs(slope[first - 1]) > steepness * ramp:
+        first -= 1
+    return float(drops[start + first]), float(rate)
+
+
+def turn_on(drops, amps, jump):
+    """Drop across the open switch at the sample before the current first jumps by more than jump."""
+    drops, amps = numpy.asarray(drops, dtype=float), numpy.asarray(amps, dtype=float)
+    steps = numpy.nonzero(numpy.diff(amps) > jump)[0]
+    if not steps.size or steps[0] == 0:
+        raise FitError(f"the current never jumps by {jump:g} A, or jumps at once")
+    return float(drops[steps[0]])
+
+
+def fit_comparator(fast, slow):
+    """Offset and delay from two turn-offs, each (drop at opening, fall rate in V/s).
+
+    The switch opens one delay after the drop falls through the offset, so
+    drop = offset - rate * delay.
+    """
+    (fast_drop, fast_rate), (slow_drop, slow_rate) = fast, slow
+    if fast_rate <= slow_rate:
+        raise FitError(f"the fast ramp ({fast_rate:g} V/s) is not faster than the slow one ({slow_rate:g} V/s)")
+    delay = (slow_drop - fast_drop) / (fast_rate - slow_rate)
+    if delay < 0:
+        raise FitError(f"a comparator delay of {delay:g} s: the faster ramp opened the switch earlier")
+    return {"rectifier_offset": float(slow_drop + slow_rate * delay), "rectifier_delay": float(delay)}
+
+
+def first_conduction(volts, amps, idle, gap=0.2e-3):
+    """Pin level at which the current first leaves its idle value by more than gap."""
+    volts, amps = numpy.asarray(volts, dtype=float), numpy.asarray(amps, dtype=float)
+    away = numpy.nonzero(numpy.abs(amps - idle) > gap)[0]
+    if not away.size or away[0] == 0:
+        raise FitError("the path never conducts on the ramp, or conducts from its start")
+    return float(volts[away[0]])
+
+
+def hysteresis(time, volts, state, level):
+    """Rising and falling thresholds of a latch: volts where state crosses level up, then down."""
+    time, volts, state = (numpy.asarray(wave, dtype=float) for wave in (time, volts, state))
+    above = state > level
+    rises = numpy.nonzero(~above[:-1] & above[1:])[0]
+    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    if not rises.size or not falls.size or falls[-1] < rises[0]:
+        raise FitError("the latch does not set and clear on the triangle")
+    rise = float(volts[rises[0] + 1])
+    fall = float(volts[falls[falls > rises[0]][0] + 1])
+    if fall >= rise:
+        raise FitError(f"the latch clears at {fall:g} V, not below where it sets ({rise:g} V)")
+    return rise, fall
+
+
+def stop_turn_off(time, state, level, amps):
+    """Lag and collapse time of the switch current after a stop sets.
+
+    The lag runs from the stop's crossing of level to where the current has
+    fallen to 90 % of its value there, and the collapse is the fall from 90 to
+    10 % stretched to the whole of a straight fall.
+    """
+    time, state, amps = (numpy.asarray(wave, dtype=float) for wave in (time, state, amps))
+    sets = numpy.nonzero((state[:-1] <= level) & (state[1:] > level))[0]
+    if not sets.size:
+        raise FitError("the stop never sets")
+    start = sets[0] + 1
+    held = amps[start]
+    if held <= 0:
+        raise FitError(f"the switch carries {held:g} A when the stop sets, so nothing conducts or a sign is swapped")
+    after = amps[start:]
+    high = numpy.nonzero(after < 0.9 * held)[0]
+    low = numpy.nonzero(after < 0.1 * held)[0]
+    if not high.size or not low.size:
+        raise FitError("the switch current never falls after the stop sets")
+    lag = float(time[start + high[0]] - time[start])
+    collapse = float(time[start + low[0]] - time[start + high[0]]) / 0.8
+    return lag, collapse

@@ -14,13 +14,14 @@ import sys
 
 import numpy
 
-from . import cputime, fit, measure, parameters, post, raw
+from . import cputime, fit, measure, parameters, post, raw, reservoirs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 SOURCES = ["parameters.sv", "boost_pulse.sv", "boost.sv", "pump.sv", "ldo.sv", "bias_clock.sv",
            "awalift_model.sv", "awalift_model_tb.sv"]
+RECTIFIER_SOURCES = ["parameters.sv", "rectifier.sv", "rectifier_tb.sv"]
 
 # ---------------------------------------------------------------------------
 # Operating points of the block runs
@@ -53,6 +54,24 @@ STEP_EVERY = 2
 STEP_BAND = 0.01
 FINAL_SPAN = 100e-6
 TRACE_POINTS = 300
+
+# input rectifier block runs and comparison
+RECTIFIER_LEVEL = 0.65
+PASSIVE_LEVEL = 0.45
+RISE_WINDOW = (10e-6, 26e-6)
+TURN_ON_JUMP = 1e-3
+FAST_FALL = (26e-6, 43e-6)
+SLOW_FALL = (59e-6, 189e-6)
+IDLE_WINDOW = (5e-6, 10e-6)
+PASSIVE_FIT_FROM = -0.05
+PASSIVE_IDLE = (0.5e-6, 1.5e-6)
+STOP_PROBE = "xrect.stop"
+AC_EMF = 0.9
+AC_FREQUENCY = 100.0
+AC_POWER = 1.59e-3
+AC_SETTLE = 0.1
+STOP_MARGIN = 5e-3
+RECTIFIER_VOUT = 2.4
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small|measure.*failed", re.I)
 
@@ -218,6 +237,208 @@ def fit_ldo(ldo, path):
 
 
 # ---------------------------------------------------------------------------
+# Input rectifier
+# ---------------------------------------------------------------------------
+
+def deck_element(template, name):
+    """Value of a two-node element of a deck under benches/, in SI units."""
+    text = (BENCHES / template).read_text()
+    units = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "k": 1e3, "": 1.0}
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+([0-9.]+)([unpmk]?)\s*$", text, re.M)
+    if not match:
+        raise ModelError(f"{template} holds no {name}")
+    return float(match.group(1)) * units[match.group(2)]
+
+
+def rectifier_constants():
+    """Coil and VIN storage of the rectifier's coil bench."""
+    template = "model_rectifier_ac.sp"
+    return {
+        "coil_resistance": deck_element(template, "rcoil"),
+        "coil_inductance": deck_element(template, "lcoil"),
+        "storage_capacitance": deck_element(template, "cstore") + deck_element(template, "cboard"),
+    }
+
+
+def window(plot, names, start, stop):
+    inside = (plot.time >= start) & (plot.time <= stop)
+    if inside.sum() < 10:
+        raise ModelError(f"fewer than ten samples between {start:g} and {stop:g} s")
+    return [plot.time[inside]] + [plot[name][inside] for name in names]
+
+
+def active_figures(folder, level=RECTIFIER_LEVEL, vout=RECTIFIER_VOUT):
+    """Path resistance, comparator thresholds and delay, and the idle supply currents of the active run."""
+    plot = raw.last(folder / "model_rectifier_active.raw")
+    _, pin, amps = window(plot, ["ac1", "i(vvin)"], *RISE_WINDOW)
+    turn_on = fit.turn_on(pin - level, amps, TURN_ON_JUMP)
+
+    # path line over the middle of the fast fall, with the switch closed
+    _, pin, amps = window(plot, ["ac1", "i(vvin)"], *FAST_FALL)
+    peak = float(amps.max())
+    resistance, _ = fit.path_line(pin - level, amps, 0.2 * peak, 0.8 * peak)
+    turn_offs = []
+    for start, stop in (FAST_FALL, SLOW_FALL):
+        time, pin, amps = window(plot, ["ac1", "i(vvin)"], start, stop)
+        turn_offs.append(fit.turn_off(time, pin - level, amps, resistance))
+
+    values = {"rectifier_path_resistance": resistance, "rectifier_turn_on": turn_on}
+    values.update(fit.fit_comparator(*turn_offs))
+    for name, source in (("rectifier_quiescent_current", "i(vvddh)"), ("rectifier_vout_current", "i(vvout)")):
+        values[name] = -measure.average(plot.time, plot[source], *IDLE_WINDOW)
+        if values[name] < 0:
+            raise ModelError(f"{folder}: the idle rectifier gives {-values[name]:g} A back through {source}, "
+                             "so a sign is swapped")
+    return values
+
+
+def passive_figures(folder, level=PASSIVE_LEVEL):
+    """Threshold, resistance and drop of the passive path from its ramp at a cold start."""
+    plot = raw.last(folder / "model_rectifier_passive.raw")
+    idle = measure.average(plot.time, plot["i(vvin)"], *PASSIVE_IDLE)
+    pin, amps = plot["ac1"], plot["i(vvin)"] - idle
+    threshold = fit.first_conduction(pin, amps, 0.0)
+    near = pin >= level + PASSIVE_FIT_FROM
+    resistance, drop = fit.path_line(pin[near] - level, amps[near], 0.0, float(amps[near].max()))
+    return {"rectifier_passive_threshold": threshold, "rectifier_passive_resistance": resistance,
+            "rectifier_passive_drop": drop}
+
+
+def stop_figures(folder):
+    plot = raw.last(folder / "model_rectifier_stop.raw")
+    name = f"{STOP_PROBE}"
+    if name not in plot:
+        raise ModelError(f"{folder}: the raw file holds no {name}")
+    state = plot[name]
+    level = 0.5 * (state.max() + state.min())
+    rise, fall = fit.hysteresis(plot.time, plot["vin"], state, level)
+    lag, collapse = fit.stop_turn_off(plot.time, state, level, plot["i(vcoil)"])
+    return {"rectifier_stop_rise": rise, "rectifier_stop_fall": fall, "rectifier_stop_lag": lag,
+            "rectifier_stop_collapse": collapse}
+
+
+def rectifier_runs(folder):
+    """Runs the rectifier's block decks and returns {name: (deck, (printed values, seconds))}."""
+    runs = {}
+    for name, values in (("active", {"level": RECTIFIER_LEVEL, "hold": HOLD}), ("passive", {"level": PASSIVE_LEVEL}),
+                         ("stop", {"hold": HOLD})):
+        path = deck(f"model_rectifier_{name}.sp", folder / f"rectifier_{name}", values)
+        runs[f"rectifier_{name}"] = (path, simulate(path))
+    return runs
+
+
+def fit_rectifier(runs):
+    """Rectifier parameters from its finished block runs."""
+    values = rectifier_constants()
+    values.update(active_figures(runs["rectifier_active"][0].parent))
+    values.update(passive_figures(runs["rectifier_passive"][0].parent))
+    values.update(stop_figures(runs["rectifier_stop"][0].parent))
+    return values
+
+
+def rectifier_figures(values):
+    return {
+        "rectifier_path_ohm": values["rectifier_path_resistance"],
+        "rectifier_turn_on_mv": 1e3 * values["rectifier_turn_on"],
+        "rectifier_offset_mv": 1e3 * values["rectifier_offset"],
+        "rectifier_delay_ns": 1e9 * values["rectifier_delay"],
+        "rectifier_quiescent_ua": 1e6 * values["rectifier_quiescent_current"],
+        "rectifier_vout_ua": 1e6 * values["rectifier_vout_current"],
+        "rectifier_stop_rise_v": values["rectifier_stop_rise"],
+        "rectifier_stop_fall_v": values["rectifier_stop_fall"],
+        "rectifier_stop_lag_us": 1e6 * values["rectifier_stop_lag"],
+        "rectifier_stop_collapse_us": 1e6 * values["rectifier_stop_collapse"],
+        "rectifier_passive_threshold_v": values["rectifier_passive_threshold"],
+        "rectifier_passive_ohm": values["rectifier_passive_resistance"],
+        "rectifier_passive_drop_mv": 1e3 * values["rectifier_passive_drop"],
+    }
+
+
+def rectifier_efficiency(time, vin, output_current, terminal_voltage, coil_current, supply_power, begin, end):
+    """Power into VIN over power into AC1 and AC2 and the rectifier's supplies over [begin, end]."""
+    into_vin = measure.integral(time, numpy.asarray(vin) * numpy.asarray(output_current), begin, end)
+    into_pins = measure.integral(time, numpy.asarray(terminal_voltage) * numpy.asarray(coil_current), begin, end)
+    supplies = measure.integral(time, supply_power, begin, end)
+    if into_pins <= 0:
+        raise ModelError(f"the coil gives {into_pins:g} J into AC1 and AC2, so a sign is swapped or nothing ran")
+    if into_vin < 0 or supplies < 0:
+        raise ModelError(f"the rectifier gives {into_vin:g} J into VIN and {-supplies:g} J to its supplies, "
+                         "so a sign is swapped")
+    return into_vin / (into_pins + supplies)
+
+
+def compile_rectifier(folder):
+    binary = folder / "rectifier.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(MODEL / name) for name in RECTIFIER_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_rectifier(binary, parameter_file, folder, name, start_vin, duration, values, emf=AC_EMF,
+                  frequency=AC_FREQUENCY, power=AC_POWER, every=1):
+    """The rectifier model alone on the storage and the macro's input power; returns its trace."""
+    trace = folder / f"{name}.trace"
+    arguments = [f"+params={parameter_file}", f"+amplitude={emf}", f"+frequency={frequency}",
+                 f"+capacitance={values['storage_capacitance']}", f"+power={power}", f"+duration={duration}",
+                 f"+start_vin={start_vin}", "+run=1", f"+trace={trace}", f"+every={every}"]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"rectifier model run {name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_trace(trace)
+
+
+def trace_efficiency(trace, begin, end, vddh=HOLD, vout=RECTIFIER_VOUT):
+    supplies = vddh * trace["supply_current"] + vout * trace["vout_current"]
+    return rectifier_efficiency(trace["time"], trace["vin"], trace["output_current"], trace["terminal_voltage"],
+                                trace["coil_current"], supplies, begin, end)
+
+
+def raw_efficiency(folder, begin, end):
+    plot = raw.last(folder / "model_rectifier_ac.raw")
+    supplies = -plot["vddh"] * plot["i(vvddh)"] - plot["vout"] * plot["i(vvout)"]
+    return rectifier_efficiency(plot.time, plot["vin"], plot["i(vvin)"], plot["ac1"] - plot["ac2"],
+                                plot["i(vcoil)"], supplies, begin, end)
+
+
+def settled_start(trace, period, margin=STOP_MARGIN, stop_fall=None):
+    """VIN at the start of the last whole period of a settling trace, kept below the stop's release."""
+    time, vin = trace["time"], trace["vin"]
+    last = numpy.floor(time[-1] / period + 1e-9) * period - period
+    if last < period:
+        raise ModelError(f"a settling trace of {time[-1]:g} s holds fewer than two periods")
+    level = float(numpy.interp(last, time, vin))
+    return min(level, stop_fall - margin) if stop_fall is not None else level
+
+
+def rectifier_comparison(folder, parameter_file, values, seconds):
+    """Model and transistor rectifier efficiency over one period from the model's settled VIN."""
+    binary = compile_rectifier(folder)
+    period = 1 / AC_FREQUENCY
+    settling = run_rectifier(binary, parameter_file, folder, "rectifier_settle", values["rectifier_stop_fall"],
+                             AC_SETTLE, values, every=40)
+    start = settled_start(settling, period, stop_fall=values["rectifier_stop_fall"])
+    trace = run_rectifier(binary, parameter_file, folder, "rectifier_period", start, period, values)
+    model_share = trace_efficiency(trace, 0.0, period)
+
+    path = deck("model_rectifier_ac.sp", folder / "rectifier_ac",
+                {"emf": AC_EMF, "start_vin": f"{start:.6f}", "load_mw": AC_POWER * 1e3, "hold": HOLD})
+    _, seconds["rectifier_ac"] = simulate(path)
+    transistor_share = raw_efficiency(path.parent, 0.0, period)
+    plot = raw.last(path.parent / "model_rectifier_ac.raw")
+    print(f"* rectifier from VIN {start:.4f} V: model VIN {trace['vin'].min():.4f} to {trace['vin'].max():.4f} V, "
+          f"transistors {plot['vin'].min():.4f} to {plot['vin'].max():.4f} V")
+    return {
+        "rectifier_error_pts": abs(100 * (model_share - transistor_share)),
+        "rectifier_model_pct": 100 * model_share,
+        "rectifier_transistor_pct": 100 * transistor_share,
+        "rectifier_start_vin_v": start,
+    }
+
+
+# ---------------------------------------------------------------------------
 # Parameter runs and fit
 # ---------------------------------------------------------------------------
 
@@ -238,14 +459,16 @@ def block_runs(folder):
     return runs
 
 
-def fit_blocks(runs):
-    """Model parameters and figures from the finished block runs."""
+RESERVOIR_NAMES = {"boost_capacitance": "xdut.vboost", "pump_capacitance": "xdut.vpump", "output_capacitance": "vout"}
+
+
+def fit_blocks(runs, capacitances):
+    """Model parameters and figures from the finished block runs and the reservoirs at the corner."""
     results = {name: result for name, (_, result) in runs.items()}
     constants = bench_constants()
     values = dict(constants)
-    for name, capacitance in (("boost_capacitance", "xdut.vboost"), ("pump_capacitance", "xdut.vpump"),
-                              ("output_capacitance", "vout")):
-        values[name] = post.RESERVOIRS[capacitance]
+    for name, net in RESERVOIR_NAMES.items():
+        values[name] = capacitances[net]
 
     boost = [boost_figures(runs[f"boost_{key}"][0].parent) for key in INPUT_LEVELS]
     values.update(fit.fit_boost(boost, constants["inductance"], constants["inductor_resistance"]))
@@ -363,23 +586,24 @@ def read_trace(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def model_efficiency(trace, load_ohms):
+def model_efficiency(trace, load_ohms, values):
     """Efficiency of a model trace, with the window and stored energy of the transistor bench."""
     time, vout = trace["time"], trace["vout"]
     begin, end, pulses = measure.pulse_window(time, trace["pulse"], 0.5, time[0], time[-1])
-    stored = [(post.RESERVOIRS["xdut.vboost"], trace["vboost"]), (post.RESERVOIRS["xdut.vpump"], trace["vpump"]),
-              (post.RESERVOIRS["vout"], vout)]
+    stored = [(values["boost_capacitance"], trace["vboost"]), (values["pump_capacitance"], trace["vpump"]),
+              (values["output_capacitance"], vout)]
     return measure.efficiency(time, trace["vin"], trace["input_current"], vout, vout / load_ohms, begin, end, stored), pulses
 
 
-def chain_efficiency(folder, load_ohms=LOAD_OHMS):
+def chain_efficiency(folder, values, load_ohms=LOAD_OHMS):
     plot = raw.last(folder / "model_chain.raw")
     time = plot.time
     gate, level = post._turn_ons(plot)
     begin, end, pulses = measure.pulse_window(time, gate, level, *CHAIN_WINDOW)
     volts_in, amps_in = post._input(plot)
     vout = plot["vout"]
-    return measure.efficiency(time, volts_in, amps_in, vout, vout / load_ohms, begin, end, post._stored(plot)), pulses
+    stored = [(values[name], plot[net]) for name, net in RESERVOIR_NAMES.items()]
+    return measure.efficiency(time, volts_in, amps_in, vout, vout / load_ohms, begin, end, stored), pulses
 
 
 def chain_output(folder):
@@ -393,9 +617,17 @@ def chain_output(folder):
 # Commands
 # ---------------------------------------------------------------------------
 
-def prepare(folder):
+def prepare(folder, rectifier=False):
     runs = block_runs(folder)
-    values, figures, seconds = fit_blocks(runs)
+    capacitances = reservoirs.of_model(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                       folder / "reservoirs")
+    values, figures, seconds = fit_blocks(runs, capacitances)
+    figures.update({f"{name.split('_')[0]}_capacitance_nf": 1e9 * values[name] for name in RESERVOIR_NAMES})
+    if rectifier:
+        rectifier_blocks = rectifier_runs(folder)
+        values.update(fit_rectifier(rectifier_blocks))
+        figures.update(rectifier_figures(values))
+        seconds.update({name: result[1] for name, (_, result) in rectifier_blocks.items()})
     parameter_file = folder / "model.params"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     parameters.write(parameter_file, values, f"Awalift model parameters, block runs at corner {corner} in {folder}")
@@ -406,13 +638,14 @@ def prepare(folder):
 def efficiency(folder):
     chain = deck("model_chain.sp", folder / "chain")
     _, chain_seconds = simulate(chain)
-    parameter_file, values, figures, seconds = prepare(folder)
+    parameter_file, values, figures, seconds = prepare(folder, rectifier=True)
     seconds["chain"] = chain_seconds
     binary = compile_model(folder)
     trace = run_model(binary, parameter_file, folder, "efficiency", 0.60, LOAD_OHMS, values)
-    model, model_pulses = model_efficiency(trace, LOAD_OHMS)
-    transistor, chain_pulses = chain_efficiency(chain.parent)
+    model, model_pulses = model_efficiency(trace, LOAD_OHMS, values)
+    transistor, chain_pulses = chain_efficiency(chain.parent, values)
     print(f"* model window {model_pulses} pulses, transistor window {chain_pulses} pulses")
+    figures.update(rectifier_comparison(folder, parameter_file, values, seconds))
     for name, value in seconds.items():
         print(f"* ngspice {name}: {value:.1f} s")
     result = {
@@ -436,7 +669,7 @@ def sweep(folder):
             time, vout = trace["time"], trace["vout"]
             level = measure.average(time, vout, time[0], time[-1])
             ripple = measure.peak_to_peak(time, vout, time[0], time[-1])
-            share, _ = model_efficiency(trace, load)
+            share, _ = model_efficiency(trace, load, values)
             print(f"* {name}: vout {level:.4f} V, ripple {1e3 * ripple:.2f} mV, efficiency {100 * share:.2f} %")
             lows.append(vout.min())
             highs.append(vout.max())
@@ -457,9 +690,9 @@ def sweep(folder):
 # Records
 # ---------------------------------------------------------------------------
 
-def sweep_point(trace, load_ohms):
+def sweep_point(trace, load_ohms, values):
     time, vout = trace["time"], trace["vout"]
-    share, _ = model_efficiency(trace, load_ohms)
+    share, _ = model_efficiency(trace, load_ohms, values)
     return {
         "efficiency_pct": 100 * share,
         "vout_v": measure.average(time, vout, time[0], time[-1]),
@@ -523,14 +756,14 @@ def record(folder):
         for load in SWEEP_LOADS:
             trace = run_model(binary, parameter_file, folder, f"record_{vin:.3f}_{load / 1e3:.0f}k", vin, load, values)
             point = {"vin_v": vin, "load_ohms": load}
-            point.update(sweep_point(trace, load))
+            point.update(sweep_point(trace, load, values))
             points.append(point)
 
     # worst point on transistors
     worst = min(points, key=lambda point: point["efficiency_pct"])
     chain = deck("model_chain.sp", folder / "chain", {"input_level": worst["vin_v"], "load_ohms": worst["load_ohms"]})
     _, seconds["chain"] = simulate(chain)
-    transistor, _ = chain_efficiency(chain.parent, worst["load_ohms"])
+    transistor, _ = chain_efficiency(chain.parent, values, worst["load_ohms"])
     level, ripple = chain_output(chain.parent)
     for point in points:
         point["transistor_efficiency_pct"] = 100 * transistor if point is worst else None

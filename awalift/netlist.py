@@ -21,6 +21,7 @@ class Device:
     path: str
     model: str
     nets: tuple
+    parameters: str = ""
 
 
 @dataclasses.dataclass
@@ -119,10 +120,15 @@ def flatten(deck, *extra):
                     raise NetlistError(f"{prefix}{name} gives {len(nets)} nodes to {model}, which has {len(inner.ports)} ports")
                 walk(inner.lines, f"{prefix}{name}.", dict(zip(inner.ports, nets)))
             else:
-                devices.append(Device(prefix + name, model, nets))
+                devices.append(Device(prefix + name, model, nets, _parameters(line)))
 
     walk(top, "", {})
     return devices
+
+
+def _parameters(line):
+    words = [word for word in line.split() if word.lower() != "params:"]
+    return " ".join(word for word in words[1:] if "=" in word)
 
 
 def _net(node, prefix, mapping):

@@ -10,15 +10,12 @@ import sys
 
 import numpy
 
-from . import measure, netlist, raw, stress
+from . import measure, netlist, raw, reservoirs, stress
 
 # ---------------------------------------------------------------------------
-# Bench timing and nominal reservoirs
+# Bench timing
 # ---------------------------------------------------------------------------
-# Stored energy is taken out with nominal capacitances. Their corner spread of
-# about 10 % moves an efficiency figure by far less than a point.
 
-RESERVOIRS = {"xdut.vboost": 10.4e-9, "xdut.vpump": 1.50e-9, "vout": 1.0e-9}
 PULSE_LEVEL = 0.5          # switch turn-on, as a share of VDDH
 LOAD_OHMS = 10e3
 BAND = 0.02
@@ -47,8 +44,9 @@ def _input(plot):
     return plot[INPUT_VOLTS], plot[INPUT_AMPS]
 
 
-def _stored(plot):
-    return [(capacitance, plot[net]) for net, capacitance in RESERVOIRS.items()]
+# reservoirs at the run's corner, from its own netlist
+def _stored(plot, folder):
+    return [(capacitance, plot[net]) for net, capacitance in reservoirs.of_run(folder).items()]
 
 
 def _substrate(folder, plot, stop):
@@ -93,7 +91,7 @@ def chain(folder):
     gate, level = _turn_ons(plot)
     begin, end, pulses = measure.pulse_window(time, gate, level, *CHAIN["efficiency"])
     volts_in, amps_in = _input(plot)
-    efficiency = measure.efficiency(time, volts_in, amps_in, vout, vout / LOAD_OHMS, begin, end, _stored(plot))
+    efficiency = measure.efficiency(time, volts_in, amps_in, vout, vout / LOAD_OHMS, begin, end, _stored(plot, folder))
     print(f"* efficiency window {begin * 1e6:.3f} to {end * 1e6:.3f} us, {pulses} pulses")
     figures["efficiency_pct"] = 100 * efficiency
     figures["substrate_nc"], figures["substrate_injected_nc"] = _substrate(folder, plot, 1e-6 * figures["start_us"])
@@ -106,7 +104,7 @@ def no_load(folder):
     gate, level = _turn_ons(plot)
     begin, end, pulses = measure.pulse_window(plot.time, gate, level, *NO_LOAD["power"])
     volts_in, amps_in = _input(plot)
-    power = measure.window_power(plot.time, volts_in, amps_in, begin, end, _stored(plot))
+    power = measure.window_power(plot.time, volts_in, amps_in, begin, end, _stored(plot, folder))
     print(f"* power window {begin * 1e6:.3f} to {end * 1e6:.3f} us, {pulses} pulses")
     return {"power_uw": 1e6 * power, "stress_v": _stress(folder, plot)}
 

@@ -2,12 +2,15 @@
 # test_post.py   Whole-macro figures from a synthetic chain run
 # ---------------------------------------------------------------------------
 import math
+import pathlib
 
 import numpy
 import pytest
 
 import rawfile
 from awalift import post
+
+STAND_IN = pathlib.Path(__file__).resolve().parent / "cases" / "reservoirs" / "sky130_fd_pr_stand_in.spice"
 
 TIME = numpy.linspace(0, 65e-6, 65001)
 
@@ -28,15 +31,24 @@ def _chain(folder, input_amps=1.6e-3 / 0.6):
     columns |= _substrate_pnps()
     rawfile.write(folder / "chain.raw", columns)
     (folder / "run.sp").write_text(CHAIN_DECK)
+    (folder / "cells.spice").write_text("* cells\n")
 
 
-CHAIN_DECK = """* chain
+# The corner's header stands in with linear reservoir devices: 11.2 nF on
+# VBOOST, 1.5 nF on VPUMP and 1.0 nF on VOUT.
+CHAIN_DECK = f"""* chain
+.include {STAND_IN}
+.include cells.spice
 .subckt awalift vin lx vddh vcasc topa gnd
 xsub_rectifier gnd vboost lx sky130_fd_pr__pnp_05v5_W0p68L0p68 m=3142
 xsub_cascode_a gnd vcasc topa sky130_fd_pr__pnp_05v5_W0p68L0p68 m=60
+xboost_mim vboost gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2800
+xboost_mos gnd vboost gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=20 m=2800
+xpump_mim vpump gnd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=1200
 .ends awalift
 xdut vin lx xdut.vddh vcasc topa 0 awalift
 x1 vout xdut.vddh 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xout vout 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1250
 .end
 """
 
