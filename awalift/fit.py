@@ -198,34 +198,29 @@ def path_line(drops, amps, low, high):
     return float(resistance), float(drop)
 
 
-def turn_off(time, drops, amps, resistance, steepness=1.5):
-    """Drop across the active switch and its fall rate where a falling ramp opens it.
+def turn_off(time, drops, amps, level=0.3e-3):
+    """Drop across the active switch and its fall rate where a falling ramp ends its conduction.
 
-    On the ramp the current falls at the drop's rate over the path resistance.
-    The opening is the steepest change of current after the peak, toward zero
-    from either side, traced back to where the change first grew steeper than
-    steepness times the ramp's own.
+    The end is the last sample after the peak current at which the current,
+    of either sign, still exceeds level. The path's resistance does not enter,
+    so its curvature at high current does not move the result.
     """
     time, drops, amps = (numpy.asarray(wave, dtype=float) for wave in (time, drops, amps))
     if time.size < 10:
         raise FitError("a turn-off ramp of fewer than ten samples")
     start = int(numpy.argmax(amps))
-    slope = numpy.diff(amps[start:]) / numpy.diff(time[start:])
-    if slope.size < 10:
-        raise FitError("fewer than ten samples after the peak current")
-    steepest = int(numpy.argmax(numpy.abs(slope)))
-    if steepest < 5:
-        raise FitError("the switch opens within five samples of the peak current")
-    rate = -numpy.polyfit(time[start:start + steepest], drops[start:start + steepest], 1)[0]
+    if amps[start] <= level:
+        raise FitError(f"the switch never carries more than {level:g} A on the ramp")
+    conducting = numpy.nonzero(numpy.abs(amps[start:]) > level)[0]
+    opened = start + conducting[-1]
+    if opened - start < 5:
+        raise FitError("the conduction ends within five samples of the peak current")
+    if time.size - opened < 5:
+        raise FitError("the switch is still conducting at the end of the ramp")
+    rate = -numpy.polyfit(time[start:opened + 1], drops[start:opened + 1], 1)[0]
     if rate <= 0:
         raise FitError("the drop across the switch does not fall")
-    ramp = rate / resistance
-    if abs(slope[steepest]) < steepness * ramp:
-        raise FitError("the current never changes faster than the ramp, so the switch never opens")
-    first = steepest
-    while first > 0 and abs(slope[first - 1]) > steepness * ramp:
-        first -= 1
-    return float(drops[start + first]), float(rate)
+    return float(drops[opened]), float(rate)
 
 
 def turn_on(drops, amps, jump):
@@ -241,14 +236,14 @@ def fit_comparator(fast, slow):
     """Offset and delay from two turn-offs, each (drop at opening, fall rate in V/s).
 
     The switch opens one delay after the drop falls through the offset, so
-    drop = offset - rate * delay.
+    drop = offset - rate * delay. The pin's edge reaches the comparator through
+    the switch's own gate capacitance as well, so the delay can come out
+    negative, and the model then opens the switch at once.
     """
     (fast_drop, fast_rate), (slow_drop, slow_rate) = fast, slow
     if fast_rate <= slow_rate:
         raise FitError(f"the fast ramp ({fast_rate:g} V/s) is not faster than the slow one ({slow_rate:g} V/s)")
     delay = (slow_drop - fast_drop) / (fast_rate - slow_rate)
-    if delay < 0:
-        raise FitError(f"a comparator delay of {delay:g} s: the faster ramp opened the switch earlier")
     return {"rectifier_offset": float(slow_drop + slow_rate * delay), "rectifier_delay": float(delay)}
 
 

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # model.py   Block runs, model parameters and model comparison
 # ---------------------------------------------------------------------------
-"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|sweep|record.
+"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|sweep|record|record_ac.
 
 Runs at the corner that signoff sets, in $SIGNOFF_DIR, and prints figures as "name = value".
 """
@@ -11,6 +11,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from time import monotonic
 
 import numpy
 
@@ -22,6 +23,8 @@ MODEL = ROOT / "model"
 SOURCES = ["parameters.sv", "boost_pulse.sv", "boost.sv", "pump.sv", "ldo.sv", "bias_clock.sv",
            "awalift_model.sv", "awalift_model_tb.sv"]
 RECTIFIER_SOURCES = ["parameters.sv", "rectifier.sv", "rectifier_tb.sv"]
+AC_SOURCES = ["parameters.sv", "boost_pulse.sv", "boost.sv", "pump.sv", "ldo.sv", "bias_clock.sv", "rectifier.sv",
+              "awalift_ac_model.sv", "awalift_ac_tb.sv"]
 
 # ---------------------------------------------------------------------------
 # Operating points of the block runs
@@ -60,17 +63,30 @@ RECTIFIER_LEVEL = 0.65
 PASSIVE_LEVEL = 0.45
 RISE_WINDOW = (10e-6, 26e-6)
 TURN_ON_JUMP = 1e-3
+TURN_OFF_LEVEL = 0.3e-3
 FAST_FALL = (26e-6, 43e-6)
 SLOW_FALL = (59e-6, 189e-6)
 IDLE_WINDOW = (5e-6, 10e-6)
 PASSIVE_FIT_FROM = -0.05
-PASSIVE_IDLE = (0.5e-6, 1.5e-6)
 STOP_PROBE = "xrect.stop"
 AC_EMF = 0.9
 AC_FREQUENCY = 100.0
 AC_POWER = 1.59e-3
 AC_SETTLE = 0.1
 STOP_MARGIN = 5e-3
+
+# AC records: the boost per pulse at a 50 ns step, half a second a run
+AC_RUNS = [(0.9, 100.0), (1.2, 100.0), (0.9, 1000.0), (1.2, 1000.0)]
+AC_DURATION = 0.5
+AC_SETTLE_TIME = 0.1
+AC_BIN = 20e-6
+AC_START_VIN = 0.70
+COLD_DURATION = 0.6
+COLD_LOAD = 10e3
+AC_TRACE_POINTS = 1000
+# The plan's undervoltage hold keeps the boost off until VIN passes 0.60 V,
+# and the model releases it again below 0.50 V. Neither level is fitted.
+UNDERVOLTAGE = (0.60, 0.50)
 RECTIFIER_VOUT = 2.4
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small|measure.*failed", re.I)
@@ -273,14 +289,14 @@ def active_figures(folder, level=RECTIFIER_LEVEL, vout=RECTIFIER_VOUT):
     _, pin, amps = window(plot, ["ac1", "i(vvin)"], *RISE_WINDOW)
     turn_on = fit.turn_on(pin - level, amps, TURN_ON_JUMP)
 
-    # path line over the middle of the fast fall, with the switch closed
+    # path line over the low currents of the fast fall, with the switch closed
     _, pin, amps = window(plot, ["ac1", "i(vvin)"], *FAST_FALL)
     peak = float(amps.max())
-    resistance, _ = fit.path_line(pin - level, amps, 0.2 * peak, 0.8 * peak)
+    resistance, _ = fit.path_line(pin - level, amps, 0.05 * peak, 0.3 * peak)
     turn_offs = []
     for start, stop in (FAST_FALL, SLOW_FALL):
         time, pin, amps = window(plot, ["ac1", "i(vvin)"], start, stop)
-        turn_offs.append(fit.turn_off(time, pin - level, amps, resistance))
+        turn_offs.append(fit.turn_off(time, pin - level, amps, TURN_OFF_LEVEL))
 
     values = {"rectifier_path_resistance": resistance, "rectifier_turn_on": turn_on}
     values.update(fit.fit_comparator(*turn_offs))
@@ -293,13 +309,12 @@ def active_figures(folder, level=RECTIFIER_LEVEL, vout=RECTIFIER_VOUT):
 
 
 def passive_figures(folder, level=PASSIVE_LEVEL):
-    """Threshold, resistance and drop of the passive path from its ramp at a cold start."""
+    """Threshold, resistance and drop of the passive path from the coil's ramp at a cold start."""
     plot = raw.last(folder / "model_rectifier_passive.raw")
-    idle = measure.average(plot.time, plot["i(vvin)"], *PASSIVE_IDLE)
-    pin, amps = plot["ac1"], plot["i(vvin)"] - idle
+    pin, amps = plot["ac1"] - plot["ac2"], plot["i(vcoil)"]
     threshold = fit.first_conduction(pin, amps, 0.0)
     near = pin >= level + PASSIVE_FIT_FROM
-    resistance, drop = fit.path_line(pin[near] - level, amps[near], 0.0, float(amps[near].max()))
+    resistance, drop = fit.path_line(pin[near] - level, amps[near], float(amps[near].min()), float(amps[near].max()))
     return {"rectifier_passive_threshold": threshold, "rectifier_passive_resistance": resistance,
             "rectifier_passive_drop": drop}
 
@@ -626,6 +641,7 @@ def prepare(folder, rectifier=False):
     if rectifier:
         rectifier_blocks = rectifier_runs(folder)
         values.update(fit_rectifier(rectifier_blocks))
+        values["undervoltage_rise"], values["undervoltage_fall"] = UNDERVOLTAGE
         figures.update(rectifier_figures(values))
         seconds.update({name: result[1] for name, (_, result) in rectifier_blocks.items()})
     parameter_file = folder / "model.params"
@@ -809,7 +825,137 @@ def record(folder):
     return result
 
 
-COMMANDS = {"efficiency": efficiency, "sweep": sweep, "record": record}
+def compile_ac_model(folder):
+    binary = folder / "awalift_ac_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(MODEL / name) for name in AC_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_ac_model(binary, parameter_file, folder, name, emf, frequency, duration, loads, start, dwell=STEP_DWELL):
+    """The macro on the coil from a start (vin, vboost, vpump, vout); returns its binned trace."""
+    trace = folder / f"{name}.trace"
+    vin, vboost, vpump, vout = start
+    arguments = [f"+params={parameter_file}", f"+amplitude={emf}", f"+frequency={frequency}",
+                 f"+duration={duration}", f"+dwell={dwell}", f"+bin={AC_BIN}", f"+start_vin={vin}",
+                 f"+start_vboost={vboost}", f"+start_vpump={vpump}", f"+start_vout={vout}",
+                 f"+loads={','.join(f'{load:g}' for load in loads)}", f"+trace={trace}"]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"AC model run {name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    trace = read_trace(trace)
+    if trace["time"][-1] < duration * (1 - 1e-6):
+        raise ModelError(f"AC model run {name} stops at {trace['time'][-1]:g} s of {duration:g} s")
+    return trace
+
+
+def ac_figures(trace, settle=AC_SETTLE_TIME):
+    """VIN and VOUT ranges, efficiency from the EMF and the share of time stopped, after settle."""
+    time = trace["time"]
+    inside = time > settle
+    if inside.sum() < 10:
+        raise ModelError(f"fewer than ten bins after {settle:g} s")
+    first = numpy.nonzero(inside)[0][0] - 1
+    if first < 0:
+        raise ModelError("the trace starts after the settling time")
+    emf_energy = trace["emf_energy"][-1] - trace["emf_energy"][first]
+    output_energy = trace["output_energy"][-1] - trace["output_energy"][first]
+    if emf_energy <= 0 or output_energy < 0:
+        raise ModelError(f"the EMF gives {emf_energy:g} J for {output_energy:g} J out, so a sign is swapped")
+    return {
+        "vin_min_v": float(trace["vin_low"][inside].min()),
+        "vin_max_v": float(trace["vin_high"][inside].max()),
+        "vout_min_v": float(trace["vout_low"][inside].min()),
+        "vout_max_v": float(trace["vout_high"][inside].max()),
+        "efficiency_pct": 100 * output_energy / emf_energy,
+        "stopped_pct": 100 * float(trace["stopped"][inside].mean()),
+    }
+
+
+def cold_start_figures(trace, output_level, band=STEP_BAND):
+    """Times at which VIN passes the undervoltage release and VOUT last enters its band."""
+    time = trace["time"]
+    above = numpy.nonzero(trace["vin_high"] > UNDERVOLTAGE[0])[0]
+    if not above.size:
+        raise ModelError(f"VIN never passes {UNDERVOLTAGE[0]:g} V in {time[-1]:g} s")
+    outside = (trace["vout_low"] < output_level * (1 - band)) | (trace["vout_high"] > output_level * (1 + band))
+    if outside[-1]:
+        raise ModelError(f"VOUT is still outside {output_level:g} V +- {100 * band:g} % at {time[-1]:g} s")
+    last = numpy.nonzero(outside)[0]
+    return {"vin_release_ms": 1e3 * float(time[above[0]]),
+            "regulation_ms": 1e3 * float(time[last[-1]] if last.size else 0.0),
+            "vin_final_v": float(trace["vin_high"][-1])}
+
+
+def binned(trace, points):
+    """Fewer bins of a binned trace, keeping the extremes."""
+    groups = numpy.array_split(numpy.arange(trace["time"].size), points)
+    rows = []
+    for group in groups:
+        if not group.size:
+            continue
+        rows.append({"time_s": float(trace["time"][group[-1]]), "vin_low_v": float(trace["vin_low"][group].min()),
+                     "vin_high_v": float(trace["vin_high"][group].max()),
+                     "vout_low_v": float(trace["vout_low"][group].min()),
+                     "vout_high_v": float(trace["vout_high"][group].max()),
+                     "vboost_v": float(trace["vboost"][group].mean()), "vpump_v": float(trace["vpump"][group].mean()),
+                     "stopped": float(trace["stopped"][group].mean())})
+    return rows
+
+
+def record_ac(folder):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    parameter_file, values, figures, seconds = prepare(folder, rectifier=True)
+    binary = compile_ac_model(folder)
+    current = values["ldo_output"] * (1 / LOAD_OHMS + 1 / values["ldo_divider_resistance"])
+    start = (AC_START_VIN, HOLD, 3 * HOLD - values["pump_drop"] - current * values["pump_output_resistance"],
+             values["ldo_output"])
+    source = f"model at signoff corner {corner}, {folder}"
+
+    rows, result = [], {}
+    for emf, frequency in AC_RUNS:
+        name = f"ac_e{round(10 * emf):02d}_f{frequency:.0f}"
+        began = monotonic()
+        trace = run_ac_model(binary, parameter_file, folder, name, emf, frequency, AC_DURATION, STEP_LOADS, start)
+        row = {"emf_v": emf, "frequency_hz": frequency}
+        row.update(ac_figures(trace))
+        rows.append(row)
+        print(f"* {name}: {monotonic() - began:.0f} s of Icarus")
+        write_table(folder / f"{name}.csv", binned(trace, AC_TRACE_POINTS),
+                    f"Model on the coil, E {emf:g} V at {frequency:g} Hz, load steps every {STEP_DWELL * 1e3:g} ms "
+                    f"({', '.join(f'{load:g}' for load in STEP_LOADS)} ohm, 0 for the divider alone), "
+                    f"{AC_TRACE_POINTS} bins, {source}")
+        result.update({f"{name[3:]}_{key}": value for key, value in row.items() if key not in ("emf_v", "frequency_hz")})
+    write_table(folder / "ac.csv", rows, f"Model on the coil over {AC_SETTLE_TIME:g} to {AC_DURATION:g} s, "
+                                         f"efficiency from the EMF into the load, {source}")
+
+    began = monotonic()
+    trace = run_ac_model(binary, parameter_file, folder, "cold_start", AC_RUNS[0][0], AC_RUNS[0][1], COLD_DURATION,
+                         [COLD_LOAD], (0.0, 0.0, 0.0, 0.0), dwell=COLD_DURATION)
+    print(f"* cold_start: {monotonic() - began:.0f} s of Icarus")
+    cold = cold_start_figures(trace, values["ldo_output"])
+    write_table(folder / "cold_start.csv", binned(trace, AC_TRACE_POINTS),
+                f"Model cold start from zero on the coil, E {AC_RUNS[0][0]:g} V at {AC_RUNS[0][1]:g} Hz, "
+                f"{COLD_LOAD:g} ohm, {AC_TRACE_POINTS} bins, {source}")
+    result.update({f"cold_{key}": value for key, value in cold.items()})
+
+    for name, value in seconds.items():
+        print(f"* ngspice {name}: {value:.1f} s")
+    result.update({
+        "vin_min_v": min(row["vin_min_v"] for row in rows),
+        "vin_max_v": max(row["vin_max_v"] for row in rows),
+        "vout_min_v": min(row["vout_min_v"] for row in rows),
+        "vout_max_v": max(row["vout_max_v"] for row in rows),
+        "ngspice_total_s": sum(seconds.values()),
+    })
+    result.update(figures)
+    return result
+
+
+COMMANDS = {"efficiency": efficiency, "sweep": sweep, "record": record, "record_ac": record_ac}
 
 
 def main(argv):

@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 """python3 -m awalift.model_records RUN_FOLDER OUT_FOLDER
 
-Gathers what the model_record bench wrote at every corner of a sign-off run
-into CSV tables and PNG plots.
+Gathers what the model_record and model_record_ac benches wrote at every
+corner of a sign-off run into CSV tables and PNG plots.
 """
 
 import csv
@@ -12,6 +12,7 @@ import pathlib
 import sys
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
@@ -22,6 +23,13 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 CONFIGURATION = "signoff/records/model.toml"
 BENCH = "model_record"
 TABLES = ["sweep.csv", "steps.csv", "steps_trace.csv"]
+AC_BENCH = "model_record_ac"
+AC_RUNS = ["ac_e09_f100.csv", "ac_e12_f100.csv", "ac_e09_f1000.csv", "ac_e12_f1000.csv"]
+AC_TABLES = ["ac.csv", "cold_start.csv"] + AC_RUNS
+AC_TITLES = {"ac_e09_f100.csv": "E 0.9 V, 100 Hz", "ac_e12_f100.csv": "E 1.2 V, 100 Hz",
+             "ac_e09_f1000.csv": "E 0.9 V, 1 kHz", "ac_e12_f1000.csv": "E 1.2 V, 1 kHz"}
+AC_POINTS = 250
+RECTIFIER_NAMES = ("rectifier_", "coil_", "storage_", "undervoltage_")
 SIZE = (8, 5)
 DPI = 100
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -57,8 +65,8 @@ def read_table(path):
     return rows
 
 
-def corner_folder(run, corner):
-    folder = pathlib.Path(run) / "spec" / BENCH / corner
+def corner_folder(run, corner, bench=BENCH):
+    folder = pathlib.Path(run) / "spec" / bench / corner
     if not folder.is_dir():
         raise RecordError(f"{folder}: no record of corner {corner}")
     return folder
@@ -70,8 +78,11 @@ def gather(run):
     for corner in CORNERS:
         folder = corner_folder(run, corner)
         records[corner] = {name: read_table(folder / name) for name in TABLES}
+        ac_folder = corner_folder(run, corner, AC_BENCH)
+        records[corner].update({name: read_table(ac_folder / name) for name in AC_TABLES})
         try:
             records[corner]["parameters"] = parameters.read(folder / "model.params")
+            records[corner]["ac_parameters"] = parameters.read(ac_folder / "model.params")
         except parameters.ParameterError as error:
             raise RecordError(str(error)) from None
     return records
@@ -105,6 +116,56 @@ def write_tables(records, out, source):
         columns = list(records[CORNERS[0]][name][0])
         rows = [dict({"corner": corner}, **row) for corner in CORNERS for row in records[corner][name]]
         write_csv(out / name, f"{what}, {source}", ["corner"] + columns, rows)
+
+
+def write_ac_tables(records, out, source):
+    names = sorted(name for name in records[CORNERS[0]]["ac_parameters"] if name.startswith(RECTIFIER_NAMES))
+    rows = [dict({"parameter": name}, **{corner: records[corner]["ac_parameters"].get(name) for corner in CORNERS})
+            for name in names]
+    write_csv(out / "rectifier_parameters.csv", f"Model parameters of the input rectifier in SI units, {source}",
+              ["parameter"] + CORNERS, rows)
+
+    columns = list(records[CORNERS[0]]["ac.csv"][0])
+    rows = [dict({"corner": corner}, **row) for corner in CORNERS for row in records[corner]["ac.csv"]]
+    write_csv(out / "ac.csv", "Model on the coil from 0.1 to 0.5 s with 1 ms load steps (10 kOhm, 100 kOhm, "
+              f"divider alone, 10 kOhm), VIN and VOUT ranges and efficiency from the EMF into the load, {source}",
+              ["corner"] + columns, rows)
+
+    rows = []
+    for corner in CORNERS:
+        for name in AC_RUNS:
+            for row in thinned(records[corner][name], AC_POINTS):
+                rows.append(dict({"corner": corner, "run": name[3:-4]}, **row))
+    columns = list(records[CORNERS[0]][AC_RUNS[0]][0])
+    write_csv(out / "ac_trace.csv", f"Model on the coil, VIN and VOUT low and high and rail averages in "
+              f"{AC_POINTS} bins of each run (e09_f100 is E 0.9 V at 100 Hz), {source}",
+              ["corner", "run"] + columns, rows)
+
+    rows = [dict({"corner": corner}, **row) for corner in CORNERS
+            for row in thinned(records[corner]["cold_start.csv"], 2 * AC_POINTS)]
+    write_csv(out / "cold_start.csv", f"Model cold start from zero on the coil, E 0.9 V at 100 Hz, 10 kOhm, "
+              f"{2 * AC_POINTS} bins, {source}", ["corner"] + list(records[CORNERS[0]]["cold_start.csv"][0]), rows)
+
+
+def thinned(rows, points):
+    """Fewer bins, keeping each band's extremes and averaging the rest."""
+    groups = [group for group in numpy.array_split(numpy.arange(len(rows)), points) if group.size]
+    merged = []
+    for group in groups:
+        part = [rows[k] for k in group]
+        row = {}
+        for name in part[0]:
+            values = [item[name] for item in part]
+            if name == "time_s":
+                row[name] = values[-1]
+            elif name.endswith("_low_v"):
+                row[name] = min(values)
+            elif name.endswith("_high_v"):
+                row[name] = max(values)
+            else:
+                row[name] = sum(values) / len(values)
+        merged.append(row)
+    return merged
 
 
 # ---------------------------------------------------------------------------
@@ -160,6 +221,48 @@ def plot_steps(records, out, source):
     finish(figure, f"Model load steps at 0.60 V input\n{source}", out / "load_steps.png")
 
 
+def plot_ac(records, out, source):
+    figure, axes = pyplot.subplots(2, 4, figsize=(11, 5), sharex="col")
+    for column, name in enumerate(AC_RUNS):
+        for corner in CORNERS:
+            rows = records[corner][name]
+            seconds = [row["time_s"] for row in rows]
+            axes[0][column].fill_between(seconds, [row["vin_low_v"] for row in rows],
+                                         [row["vin_high_v"] for row in rows], color=COLOURS[corner], alpha=0.5,
+                                         linewidth=0.4, label=corner)
+            axes[1][column].fill_between(seconds, [row["vout_low_v"] for row in rows],
+                                         [row["vout_high_v"] for row in rows], color=COLOURS[corner], alpha=0.5,
+                                         linewidth=0.4)
+        axes[0][column].set_title(AC_TITLES[name], fontsize=8)
+        axes[1][column].set_xlabel("time (s)")
+        for row in (0, 1):
+            axes[row][column].grid(True, linewidth=0.3)
+            axes[row][column].tick_params(labelsize=7)
+    axes[0][0].set_ylabel("VIN (V)")
+    axes[1][0].set_ylabel("VOUT (V)")
+    axes[0][0].legend(fontsize=6)
+    finish(figure, f"Model on the coil with 1 ms load steps, VIN and VOUT bands\n{source}", out / "ac_input.png")
+
+
+def plot_cold_start(records, out, source):
+    figure, (vin, rails) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner in CORNERS:
+        rows = records[corner]["cold_start.csv"]
+        milli = [1e3 * row["time_s"] for row in rows]
+        vin.plot(milli, [row["vin_high_v"] for row in rows], color=COLOURS[corner], linewidth=0.8, label=corner)
+        rails.plot(milli, [row["vboost_v"] for row in rows], ":", color=COLOURS[corner], linewidth=0.8)
+        rails.plot(milli, [row["vpump_v"] for row in rows], "--", color=COLOURS[corner], linewidth=0.8)
+        rails.plot(milli, [row["vout_high_v"] for row in rows], "-", color=COLOURS[corner], linewidth=0.8)
+    vin.set_ylabel("VIN (V)")
+    rails.set_ylabel("VBOOST, VPUMP, VOUT (V)")
+    rails.set_xlabel("time (ms)")
+    vin.legend(fontsize=7)
+    for axes in (vin, rails):
+        axes.grid(True, linewidth=0.3)
+    finish(figure, f"Model cold start on the coil, E 0.9 V at 100 Hz, 10 kΩ (VBOOST dotted, VPUMP dashed)\n{source}",
+           out / "cold_start.png")
+
+
 def finish(figure, title, path):
     figure.suptitle(title, fontsize=8)
     figure.tight_layout()
@@ -180,8 +283,11 @@ def main(argv):
         return 1
     out.mkdir(parents=True, exist_ok=True)
     write_tables(records, out, source)
+    write_ac_tables(records, out, source)
     plot_sweep(records, out, source)
     plot_steps(records, out, source)
+    plot_ac(records, out, source)
+    plot_cold_start(records, out, source)
     return 0
 
 

@@ -5,9 +5,9 @@
 
 .param hold=1.40 vref=1.2 vout_level=2.4
 
-* VIN from 0.62 to 0.78 V and back at 0.2 mV/us, slow against the stop's
+* VIN from 0.62 to 0.78 V and back at 0.5 mV/us, slow against the stop's
 * own response, with VOUT regulated
-vvin   vin    0    pwl(0 0.62 20u 0.62 820u 0.78 840u 0.78 1640u 0.62)
+vvin   vin    0    pwl(0 0.62 20u 0.62 340u 0.78 360u 0.78 680u 0.62)
 vvddh  vddh   0    {hold}
 vvref  vref   0    {vref}
 vvout  vout   0    {vout_level}
@@ -26,7 +26,7 @@ xrect  ac1 ac2 vin vddh run vout vref 0   input_rectifier
 
 .control
 set num_threads=1
-tran 0.5u 1640u 0 2u
+tran 0.5u 680u 0 2u
 write model_rectifier_stop.raw
 rusage totalcputime
 .endc

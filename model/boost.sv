@@ -53,7 +53,7 @@ module boost #(
 
   always @(posedge tick) begin
     logic skip_now;
-    real  extra;
+    real  extra, loss, rail;
 
     // skip latch, sampled at the clock edge and held for the cycle
     skip_now = skip;
@@ -68,8 +68,13 @@ module boost #(
     // out (the ring after demagnetisation, dead-time diodes, LX capacitance),
     // each fitted linear in VIN about 0.60 V.
     if (clock_edge && !reset && !skip_now && elapsed + 1 >= on_steps + off_steps) begin
-      energy(vin, vboost, inductance, on_time, inductor_ohms + switch_ohms,
-             inductor_ohms + rectifier_ohms, fixed_loss + fixed_loss_slope * (vin - 0.6),
+      // Below the input, at a cold start, the fixed loss is scaled with the
+      // square of the rail, as that of the LX capacitance, so that the first
+      // pulses can lift the rail from ground. Regulation never reaches it.
+      rail = (vboost > 1e-3) ? vboost : 1e-3;
+      loss = fixed_loss + fixed_loss_slope * (vin - 0.6);
+      if (rail < vin) loss = loss * (rail / vin) * (rail / vin);
+      energy(vin, rail, inductance, on_time, inductor_ohms + switch_ohms, inductor_ohms + rectifier_ohms, loss,
              peak, off_time, input_charge, input_energy, output_energy);
       on_steps  = (on_time  / STEP < 1.0) ? 1 : $rtoi(on_time  / STEP + 0.5);
       off_steps = (off_time / STEP < 1.0) ? 1 : $rtoi(off_time / STEP + 0.5);
@@ -79,10 +84,12 @@ module boost #(
       // energy of the pulse exact at a 25 ns step.
       draw_current    = input_charge / ((on_steps + off_steps) * STEP);
       extra_current   = extra / (vin * on_steps * STEP);
-      deliver_current = output_energy / (vboost * off_steps * STEP);
+      deliver_current = output_energy / (rail * off_steps * STEP);
       drive_current   = driver_energy / (vddh * on_steps * STEP);
       elapsed = 0;
-    end else if (elapsed < 2 * CYCLE_STEPS) begin
+    end else if (elapsed < 2 * CYCLE_STEPS || elapsed < on_steps + off_steps) begin
+      // A rail far below its level, as at a cold start, stretches the
+      // off-time over several cycles, which must run out before the next pulse.
       elapsed = elapsed + 1;
     end
 

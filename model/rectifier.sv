@@ -21,7 +21,7 @@ module rectifier #(
   real path_ohms, turn_on, offset, delay, quiescent, vout_quiescent, stop_rise, stop_fall, stop_lag, stop_collapse;
   real passive_threshold, passive_drop, passive_ohms;
 
-  real  polarity, waited, since_stop, collapse_from;
+  real  polarity, waited, since_stop, collapse_from, decay_active, decay_passive;
   logic stopping;
 
   initial begin
@@ -48,6 +48,9 @@ module rectifier #(
     vout_current     = 0;
     stopped          = 0;
     conducting       = 0;
+    decay_active  = $exp(-(coil_ohms + path_ohms) * STEP / coil_inductance);
+    decay_passive = $exp(-(coil_ohms + passive_ohms) * STEP / coil_inductance);
+
     polarity         = 1;
     waited           = 0;
     stopping         = 0;
@@ -110,7 +113,7 @@ module rectifier #(
       across  = sign * (vin + drop(run));
       total   = coil_ohms + ohms(run);
       settled = (emf - across) / total;
-      decay   = $exp(-total * STEP / coil_inductance);
+      decay   = run ? decay_active : decay_passive;
 
       if (stop_held && since > stop_lag) begin
         if (since - STEP <= stop_lag) from = sign * amps;
@@ -123,12 +126,13 @@ module rectifier #(
         forward = sign * amps;
         voltage = across + amps * ohms(run);
 
-        // The comparator is armed only while the current falls, so the first
-        // steps of a conduction, with little drop across the switch, keep it on.
+        // Either path can end only while its current falls. While the coil
+        // current still rises, the pin carries the EMF, not the low drop
+        // that the small current alone would leave.
         if (active_now || stop_held)
           ending = !stop_held && forward * path_ohms < offset && sign * settled <= forward;
         else
-          ending = vin + passive_drop + forward * passive_ohms < passive_threshold;
+          ending = vin + passive_drop + forward * passive_ohms < passive_threshold && sign * settled <= forward;
       end
     end
 

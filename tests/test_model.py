@@ -531,15 +531,75 @@ def test_records_written_from_every_corner(tmp_path):
         model.write_table(folder / "steps.csv", steps, "made by the test")
         model.write_table(folder / "steps_trace.csv", model.decimated(trace, 300), "made by the test")
         parameters.write(folder / "model.params", {"ldo_loop_gain": 5000.0}, "made by the test")
+        write_ac_record(tmp_path / "run" / "spec" / model_records.AC_BENCH / corner)
     out = tmp_path / "doc"
     assert model_records.main(["model_records", str(tmp_path / "run"), str(out)]) == 0
-    for name in ("parameters.csv", "sweep.csv", "steps.csv", "steps_trace.csv"):
+    for name in ("parameters.csv", "sweep.csv", "steps.csv", "steps_trace.csv", "rectifier_parameters.csv",
+                 "ac.csv", "ac_trace.csv", "cold_start.csv"):
         lines = (out / name).read_text().splitlines()
         assert lines[0].startswith("# ") and "model-records" in lines[0]
         assert lines[1].startswith("corner,") or lines[1].startswith("parameter,")
     assert len((out / "steps_trace.csv").read_text().splitlines()) == 2 + 3 * 300
-    for name in ("efficiency_output.png", "load_steps.png"):
+    assert len((out / "ac_trace.csv").read_text().splitlines()) == 2 + 3 * 4 * model_records.AC_POINTS
+    assert "rectifier_path_resistance" in (out / "rectifier_parameters.csv").read_text()
+    for name in ("efficiency_output.png", "load_steps.png", "ac_input.png", "cold_start.png"):
         assert (out / name).stat().st_size > 10e3
+
+
+def synthetic_ac_trace(bins=2000, duration=0.5):
+    time = numpy.linspace(duration / bins, duration, bins)
+    ripple = 0.02 * numpy.sin(2 * math.pi * 100 * time)
+    return {"time": time, "vin_low": 0.70 + ripple - 0.001, "vin_high": 0.70 + ripple + 0.001,
+            "vout_low": numpy.full(bins, 2.39), "vout_high": numpy.full(bins, 2.41), "vboost": numpy.full(bins, 1.4),
+            "vpump": numpy.full(bins, 3.8), "emf_energy": 2e-3 * time, "output_energy": 1e-3 * time,
+            "pulses": numpy.full(bins, 40.0), "stopped": (time % 0.01 > 0.008).astype(float)}
+
+
+def write_ac_record(folder):
+    folder.mkdir(parents=True)
+    trace = synthetic_ac_trace()
+    rows = []
+    for name in model_records.AC_RUNS:
+        model.write_table(folder / name, model.binned(trace, 1000), "made by the test")
+        rows.append(dict({"emf_v": 0.9, "frequency_hz": 100.0}, **model.ac_figures(trace)))
+    model.write_table(folder / "ac.csv", rows, "made by the test")
+    model.write_table(folder / "cold_start.csv", model.binned(trace, 1000), "made by the test")
+    parameters.write(folder / "model.params", {"ldo_loop_gain": 5000.0, "rectifier_path_resistance": 0.8,
+                                               "coil_resistance": 10.0}, "made by the test")
+
+
+def test_ac_figures_known_answer():
+    figures = model.ac_figures(synthetic_ac_trace())
+    assert figures["efficiency_pct"] == pytest.approx(50.0)
+    assert figures["vin_min_v"] == pytest.approx(0.70 - 0.021, abs=1e-4)
+    assert figures["vin_max_v"] == pytest.approx(0.70 + 0.021, abs=1e-4)
+    assert figures["vout_min_v"] == pytest.approx(2.39)
+    assert figures["stopped_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_ac_figures_swapped_energy_fails():
+    trace = synthetic_ac_trace()
+    trace["emf_energy"] = -trace["emf_energy"]
+    with pytest.raises(model.ModelError):
+        model.ac_figures(trace)
+
+
+def test_ac_figures_short_trace_fails():
+    trace = synthetic_ac_trace(bins=20, duration=0.05)
+    with pytest.raises(model.ModelError):
+        model.ac_figures(trace)
+
+
+def test_cold_start_figures_known_answer():
+    time = numpy.linspace(1e-3, 0.3, 300)
+    vin = numpy.minimum(time / 0.2 * 0.65, 0.7)
+    vout = numpy.where(time > 0.19, 2.4, 0.5)
+    trace = {"time": time, "vin_low": vin, "vin_high": vin, "vout_low": vout, "vout_high": vout}
+    figures = model.cold_start_figures(trace, 2.4)
+    assert figures["vin_release_ms"] == pytest.approx(185, abs=1.5)
+    assert figures["regulation_ms"] == pytest.approx(190, abs=1.5)
+    with pytest.raises(model.ModelError):
+        model.cold_start_figures(dict(trace, vout_low=vout * 0, vout_high=vout * 0), 2.4)
 
 
 def test_records_fail_without_a_corner(tmp_path):

@@ -48,8 +48,8 @@ def falling_ramp(rate, offset, delay, resistance=0.8, start=20e-3, step=None):
 
 @pytest.mark.parametrize("offset", [4e-3, -3e-3])
 def test_comparator_known_answer(offset):
-    fast = fit.turn_off(*falling_ramp(1e4, offset, 150e-9), 0.8)
-    slow = fit.turn_off(*falling_ramp(1e3, offset, 150e-9), 0.8)
+    fast = fit.turn_off(*falling_ramp(1e4, offset, 150e-9))
+    slow = fit.turn_off(*falling_ramp(1e3, offset, 150e-9))
     assert fast[1] == pytest.approx(1e4, rel=1e-6)
     assert fast[0] == pytest.approx(offset - 1e4 * 150e-9, abs=0.3e-3)
     values = fit.fit_comparator(fast, slow)
@@ -58,16 +58,27 @@ def test_comparator_known_answer(offset):
 
 
 def test_comparator_ramps_swapped():
-    fast = fit.turn_off(*falling_ramp(1e4, 4e-3, 150e-9), 0.8)
-    slow = fit.turn_off(*falling_ramp(1e3, 4e-3, 150e-9), 0.8)
+    fast = fit.turn_off(*falling_ramp(1e4, 4e-3, 150e-9))
+    slow = fit.turn_off(*falling_ramp(1e3, 4e-3, 150e-9))
     with pytest.raises(fit.FitError):
         fit.fit_comparator(slow, fast)
+
+
+def test_comparator_leading_fast_ramp():
+    values = fit.fit_comparator((2.45e-3, 1e4), (2.0e-3, 1e3))
+    assert values["rectifier_delay"] == pytest.approx(-50e-9)
+    assert values["rectifier_offset"] == pytest.approx(1.95e-3)
 
 
 def test_turn_off_never_opens():
     time, drops, _ = falling_ramp(1e4, 4e-3, 150e-9)
     with pytest.raises(fit.FitError):
-        fit.turn_off(time, drops, drops / 0.8 + 0.03, 0.8)
+        fit.turn_off(time, drops, drops / 0.8)
+
+
+def test_turn_off_at_zero_current():
+    fast = fit.turn_off(*falling_ramp(1e4, 0.0, 0.0))
+    assert fast[0] == pytest.approx(0.0, abs=0.5e-3)
 
 
 def test_turn_on_known_answer():
