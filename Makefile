@@ -148,9 +148,10 @@ stress-mismatch: extract
 # Model records
 # ---------------------------------------------------------------------------
 # Outside CI: the model's input sweep and load steps at every corner, with
-# the sweep point of lowest efficiency rerun on transistors, about 4 minutes
-# on three cores. The tables and plots need the record of every corner, and
-# the target fails when a corner or a row fails.
+# the sweep point of lowest efficiency rerun on transistors, and half a
+# second on the harvester coil at each EMF and frequency with the cold start,
+# about 30 minutes on three cores. The tables and plots need the record of
+# every corner, and the target fails when a corner or a row fails.
 
 MODEL_RECORDS := signoff/records/model.toml
 

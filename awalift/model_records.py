@@ -128,7 +128,8 @@ def write_ac_tables(records, out, source):
     columns = list(records[CORNERS[0]]["ac.csv"][0])
     rows = [dict({"corner": corner}, **row) for corner in CORNERS for row in records[corner]["ac.csv"]]
     write_csv(out / "ac.csv", "Model on the coil from 0.1 to 0.5 s with 1 ms load steps (10 kOhm, 100 kOhm, "
-              f"divider alone, 10 kOhm), VIN and VOUT ranges and efficiency from the EMF into the load, {source}",
+              "divider alone, 10 kOhm), the boost per pulse at a 50 ns step, VIN and VOUT ranges and efficiency "
+              f"from the EMF into the load, {source}",
               ["corner"] + columns, rows)
 
     rows = []
