@@ -232,6 +232,25 @@ def turn_on(drops, amps, jump):
     return float(drops[steps[0]])
 
 
+def hold_time(time, amps, jump, level):
+    """Time from the turn-on, the first jump of current, to the last sample still conducting.
+
+    On a fall that reaches the far side of zero within the turn-on hold, the
+    switch carries reverse current until the hold runs out.
+    """
+    time, amps = numpy.asarray(time, dtype=float), numpy.asarray(amps, dtype=float)
+    steps = numpy.nonzero(numpy.diff(amps) > jump)[0]
+    if not steps.size:
+        raise FitError(f"the current never jumps by {jump:g} A")
+    start = steps[0] + 1
+    conducting = numpy.nonzero(numpy.abs(amps[start:]) > level)[0]
+    if not conducting.size or start + conducting[-1] >= time.size - 5:
+        raise FitError("the switch never opens after its turn-on")
+    if amps[start + conducting[-1]] >= 0:
+        raise FitError("the switch opens on forward current, so the fall never reached the hold")
+    return float(time[start + conducting[-1]] - time[start])
+
+
 def fit_comparator(fast, slow):
     """Offset and delay from two turn-offs, each (drop at opening, fall rate in V/s).
 

@@ -61,11 +61,12 @@ TRACE_POINTS = 300
 # input rectifier block runs and comparison
 RECTIFIER_LEVEL = 0.65
 PASSIVE_LEVEL = 0.45
-RISE_WINDOW = (10e-6, 26e-6)
+RISE_WINDOW = (10e-6, 22e-6)
+HOLD_WINDOW = (10e-6, 60e-6)
 TURN_ON_JUMP = 1e-3
 TURN_OFF_LEVEL = 0.3e-3
-FAST_FALL = (26e-6, 43e-6)
-SLOW_FALL = (59e-6, 189e-6)
+FAST_FALL = (130e-6, 150e-6)
+SLOW_FALL = (220e-6, 350e-6)
 IDLE_WINDOW = (5e-6, 10e-6)
 PASSIVE_FIT_FROM = -0.05
 STOP_PROBE = "xrect.stop"
@@ -288,6 +289,8 @@ def active_figures(folder, level=RECTIFIER_LEVEL, vout=RECTIFIER_VOUT):
     plot = raw.last(folder / "model_rectifier_active.raw")
     _, pin, amps = window(plot, ["ac1", "i(vvin)"], *RISE_WINDOW)
     turn_on = fit.turn_on(pin - level, amps, TURN_ON_JUMP)
+    time, amps = window(plot, ["i(vvin)"], *HOLD_WINDOW)
+    hold = fit.hold_time(time, amps, TURN_ON_JUMP, TURN_OFF_LEVEL)
 
     # path line over the low currents of the fast fall, with the switch closed
     _, pin, amps = window(plot, ["ac1", "i(vvin)"], *FAST_FALL)
@@ -298,7 +301,7 @@ def active_figures(folder, level=RECTIFIER_LEVEL, vout=RECTIFIER_VOUT):
         time, pin, amps = window(plot, ["ac1", "i(vvin)"], start, stop)
         turn_offs.append(fit.turn_off(time, pin - level, amps, TURN_OFF_LEVEL))
 
-    values = {"rectifier_path_resistance": resistance, "rectifier_turn_on": turn_on}
+    values = {"rectifier_path_resistance": resistance, "rectifier_turn_on": turn_on, "rectifier_hold": hold}
     values.update(fit.fit_comparator(*turn_offs))
     for name, source in (("rectifier_quiescent_current", "i(vvddh)"), ("rectifier_vout_current", "i(vvout)")):
         values[name] = -measure.average(plot.time, plot[source], *IDLE_WINDOW)
@@ -357,6 +360,7 @@ def rectifier_figures(values):
         "rectifier_turn_on_mv": 1e3 * values["rectifier_turn_on"],
         "rectifier_offset_mv": 1e3 * values["rectifier_offset"],
         "rectifier_delay_ns": 1e9 * values["rectifier_delay"],
+        "rectifier_hold_us": 1e6 * values["rectifier_hold"],
         "rectifier_quiescent_ua": 1e6 * values["rectifier_quiescent_current"],
         "rectifier_vout_ua": 1e6 * values["rectifier_vout_current"],
         "rectifier_stop_rise_v": values["rectifier_stop_rise"],

@@ -1,4 +1,4 @@
-* Model parameters: input rectifier active path, comparator thresholds and delay, quiescent currents
+* Model parameters: input rectifier active path, comparator thresholds, hold and delay, quiescent currents
 * ---------------------------------------------------------------------------
 * model_rectifier_active.sp   Active path on voltage ramps
 * ---------------------------------------------------------------------------
@@ -11,14 +11,17 @@ vvddh  vddh   0    {hold}
 vvref  vref   0    {vref}
 vvout  vout   0    {vout_level}
 
-* AC2 at ground, AC1 ramped through the turn-on and back
-* The two falling ramps, 10 mV/us and 1 mV/us, give the comparator's
-* turn-off offset and delay from where each lands. The pin sits 50 mV below
-* VIN from 5 to 10 us for the quiescent currents.
+* AC2 at ground, AC1 ramped through the turn-on and back three times
+* The first fall, at 20 mV/us, lands within the turn-on hold, so the switch
+* opens when the hold runs out. The other two start after the hold, at
+* 10 mV/us and 1 mV/us, and give the comparator's turn-off offset and delay
+* from where each lands. The pin sits 50 mV below VIN from 5 to 10 us for
+* the quiescent currents.
 vac2   ac2    0    0
-vac1   ac1    0    pwl(0 {level - 0.05} 10u {level - 0.05} 24u {level + 0.08} 26u {level + 0.08}
-+                      39u {level - 0.05} 43u {level - 0.05} 57u {level + 0.08} 59u {level + 0.08}
-+                      189u {level - 0.05})
+vac1   ac1    0    pwl(0 {level - 0.05} 10u {level - 0.05} 20u {level + 0.08} 22u {level + 0.08}
++                      28.5u {level - 0.05} 60u {level - 0.05} 70u {level + 0.08} 130u {level + 0.08}
++                      143u {level - 0.05} 150u {level - 0.05} 160u {level + 0.08} 220u {level + 0.08}
++                      350u {level - 0.05})
 
 xrect  ac1 ac2 vin vddh vddh vout vref 0   input_rectifier
 
@@ -26,7 +29,7 @@ xrect  ac1 ac2 vin vddh vddh vout vref 0   input_rectifier
 
 .control
 set num_threads=1
-tran 20n 189u 0 50n
+tran 20n 350u 0 50n
 write model_rectifier_active.raw
 rusage totalcputime
 .endc

@@ -18,10 +18,10 @@ module rectifier #(
   output logic conducting
 );
   real coil_ohms, coil_inductance;
-  real path_ohms, turn_on, offset, delay, quiescent, vout_quiescent, stop_rise, stop_fall, stop_lag, stop_collapse;
+  real path_ohms, turn_on, hold, offset, delay, quiescent, vout_quiescent, stop_rise, stop_fall, stop_lag, stop_collapse;
   real passive_threshold, passive_drop, passive_ohms;
 
-  real  polarity, waited, since_stop, collapse_from, decay_active, decay_passive;
+  real  polarity, waited, since_stop, collapse_from, decay_active, decay_passive, on_for;
   logic stopping;
 
   initial begin
@@ -29,6 +29,7 @@ module rectifier #(
     coil_inductance = parameters::value("coil_inductance");
     path_ohms       = parameters::value("rectifier_path_resistance");
     turn_on         = parameters::value("rectifier_turn_on");
+    hold            = parameters::value("rectifier_hold");
     offset          = parameters::value("rectifier_offset");
     delay           = parameters::value("rectifier_delay");
     quiescent       = parameters::value("rectifier_quiescent_current");
@@ -56,14 +57,15 @@ module rectifier #(
     stopping         = 0;
     since_stop       = 0;
     collapse_from    = 0;
+    on_for           = 0;
   end
 
   // ---------------------------------------------------------------------------
   // Paths
   // ---------------------------------------------------------------------------
   // Active, with RUN: comparator-driven switches of path_ohms on the pin that
-  // leads VIN by more than turn_on, opened once the drop across them falls
-  // through the offset, one delay late. The over-voltage stop lets them carry
+  // leads VIN by more than turn_on, held on for at least the hold, and then
+  // opened once the drop across them falls through the offset, one delay late. The over-voltage stop lets them carry
   // on for a lag and then ramps their current down over the collapse time,
   // and leaves no path once it is off. Passive, before RUN: the cross-coupled bridge, a drop and
   // a resistance, conducting either way while the pin is above the
@@ -85,16 +87,17 @@ module rectifier #(
 
   always @(posedge tick) begin
     logic stop_now, active_now, on, ending, stop_held;
-    real  sign, across, total, settled, decay, amps, forward, voltage, since, from;
+    real  sign, across, total, settled, decay, amps, forward, voltage, since, from, held_for;
 
     stop_now = stopped;
     if (vin > stop_rise)      stop_now = 1;
     else if (vin < stop_fall) stop_now = 0;
     active_now = run && !stop_now;
 
-    on   = conducting;
-    sign = polarity;
-    amps = coil_current;
+    on       = conducting;
+    sign     = polarity;
+    amps     = coil_current;
+    held_for = on ? on_for + STEP : 0.0;
     if (!on) begin
       sign = (emf >= 0) ? 1.0 : -1.0;
       amps = 0;
@@ -126,11 +129,12 @@ module rectifier #(
         forward = sign * amps;
         voltage = across + amps * ohms(run);
 
-        // Either path can end only while its current falls. While the coil
-        // current still rises, the pin carries the EMF, not the low drop
-        // that the small current alone would leave.
+        // Either path ends only while its current falls, or once it runs
+        // backwards. While the coil current still rises, the pin carries the
+        // EMF, not the low drop that the small current alone would leave.
         if (active_now || stop_held)
-          ending = !stop_held && forward * path_ohms < offset && sign * settled <= forward;
+          ending = !stop_held && held_for >= hold && forward * path_ohms < offset &&
+                   (sign * settled <= forward || forward < 0);
         else
           ending = vin + passive_drop + forward * passive_ohms < passive_threshold && sign * settled <= forward;
       end
@@ -148,6 +152,7 @@ module rectifier #(
     end else begin
       stopped       <= stop_now;
       stopping      <= stop_held;
+      on_for        <= held_for;
       since_stop    <= since;
       collapse_from <= from;
       polarity      <= sign;

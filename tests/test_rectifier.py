@@ -220,3 +220,11 @@ def test_missing_parameter_fails(bridge, tmp_path):
     result, trace = run_bridge(bridge, tmp_path, CASES / "rectifier_missing_lag.params", 0.65)
     assert trace is None
     assert "rectifier_stop_lag" in result.stdout + result.stderr
+
+
+def test_hold_time_known_answer():
+    time = numpy.linspace(0, 60e-6, 6001)
+    amps = numpy.where((time > 6e-6) & (time < 36e-6), numpy.where(time < 12e-6, 0.06, -0.05), 0.0)
+    assert fit.hold_time(time, amps, 1e-3, 0.3e-3) == pytest.approx(30e-6, abs=0.02e-6)
+    with pytest.raises(fit.FitError):
+        fit.hold_time(time, numpy.abs(amps), 1e-3, 0.3e-3)
