@@ -198,12 +198,13 @@ def path_line(drops, amps, low, high):
     return float(resistance), float(drop)
 
 
-def turn_off(time, drops, amps, level=0.3e-3):
+def turn_off(time, drops, amps, level=0.3e-3, quiet=1e-6):
     """Drop across the active switch and its fall rate where a falling ramp ends its conduction.
 
     The end is the last sample after the peak current at which the current,
-    of either sign, still exceeds level. The path's resistance does not enter,
-    so its curvature at high current does not move the result.
+    of either sign, exceeds level, before it stays below level for quiet
+    seconds. A current that only passes through zero on its way to reverse
+    conduction does not end it, and a later turn-on in reverse does not count.
     """
     time, drops, amps = (numpy.asarray(wave, dtype=float) for wave in (time, drops, amps))
     if time.size < 10:
@@ -211,12 +212,19 @@ def turn_off(time, drops, amps, level=0.3e-3):
     start = int(numpy.argmax(amps))
     if amps[start] <= level:
         raise FitError(f"the switch never carries more than {level:g} A on the ramp")
-    conducting = numpy.nonzero(numpy.abs(amps[start:]) > level)[0]
-    opened = start + conducting[-1]
+    conducting = numpy.abs(amps) > level
+    opened = None
+    for index in range(start, time.size - 1):
+        if conducting[index] and not conducting[index + 1]:
+            later = numpy.nonzero(conducting[index + 1:])[0]
+            resumes = time[index + 1 + later[0]] if later.size else math.inf
+            if resumes - time[index] >= quiet:
+                opened = index
+                break
+    if opened is None or time[-1] - time[opened] < quiet:
+        raise FitError("the switch is still conducting at the end of the ramp")
     if opened - start < 5:
         raise FitError("the conduction ends within five samples of the peak current")
-    if time.size - opened < 5:
-        raise FitError("the switch is still conducting at the end of the ramp")
     rate = -numpy.polyfit(time[start:opened + 1], drops[start:opened + 1], 1)[0]
     if rate <= 0:
         raise FitError("the drop across the switch does not fall")
@@ -232,23 +240,27 @@ def turn_on(drops, amps, jump):
     return float(drops[steps[0]])
 
 
-def hold_time(time, amps, jump, level):
-    """Time from the turn-on, the first jump of current, to the last sample still conducting.
+def hold_time(time, amps, jump, level, quiet=1e-6):
+    """Time from the turn-on, the first jump of current, to the end of that conduction.
 
     On a fall that reaches the far side of zero within the turn-on hold, the
-    switch carries reverse current until the hold runs out.
+    switch carries reverse current until the hold runs out. The conduction
+    ends where the current stays below level for quiet seconds.
     """
     time, amps = numpy.asarray(time, dtype=float), numpy.asarray(amps, dtype=float)
     steps = numpy.nonzero(numpy.diff(amps) > jump)[0]
     if not steps.size:
         raise FitError(f"the current never jumps by {jump:g} A")
     start = steps[0] + 1
-    conducting = numpy.nonzero(numpy.abs(amps[start:]) > level)[0]
-    if not conducting.size or start + conducting[-1] >= time.size - 5:
-        raise FitError("the switch never opens after its turn-on")
-    if amps[start + conducting[-1]] >= 0:
-        raise FitError("the switch opens on forward current, so the fall never reached the hold")
-    return float(time[start + conducting[-1]] - time[start])
+    conducting = numpy.abs(amps) > level
+    for index in range(start, time.size - 1):
+        if conducting[index] and not conducting[index + 1]:
+            later = numpy.nonzero(conducting[index + 1:])[0]
+            if (time[index + 1 + later[0]] if later.size else time[-1]) - time[index] >= quiet:
+                if amps[index] >= 0:
+                    raise FitError("the switch opens on forward current, so the fall never reached the hold")
+                return float(time[index] - time[start])
+    raise FitError("the switch never opens after its turn-on")
 
 
 def fit_comparator(fast, slow):

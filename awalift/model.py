@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # model.py   Block runs, model parameters and model comparison
 # ---------------------------------------------------------------------------
-"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|sweep|record|record_ac.
+"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|rectifier|sweep|record|record_ac.
 
 Runs at the corner that signoff sets, in $SIGNOFF_DIR, and prints figures as "name = value".
 """
@@ -62,11 +62,11 @@ TRACE_POINTS = 300
 RECTIFIER_LEVEL = 0.65
 PASSIVE_LEVEL = 0.45
 RISE_WINDOW = (10e-6, 22e-6)
-HOLD_WINDOW = (10e-6, 60e-6)
+HOLD_WINDOW = (10e-6, 110e-6)
 TURN_ON_JUMP = 1e-3
 TURN_OFF_LEVEL = 0.3e-3
-FAST_FALL = (130e-6, 150e-6)
-SLOW_FALL = (220e-6, 350e-6)
+FAST_FALL = (180e-6, 200e-6)
+SLOW_FALL = (270e-6, 400e-6)
 IDLE_WINDOW = (5e-6, 10e-6)
 PASSIVE_FIT_FROM = -0.05
 STOP_PROBE = "xrect.stop"
@@ -658,14 +658,13 @@ def prepare(folder, rectifier=False):
 def efficiency(folder):
     chain = deck("model_chain.sp", folder / "chain")
     _, chain_seconds = simulate(chain)
-    parameter_file, values, figures, seconds = prepare(folder, rectifier=True)
+    parameter_file, values, figures, seconds = prepare(folder)
     seconds["chain"] = chain_seconds
     binary = compile_model(folder)
     trace = run_model(binary, parameter_file, folder, "efficiency", 0.60, LOAD_OHMS, values)
     model, model_pulses = model_efficiency(trace, LOAD_OHMS, values)
     transistor, chain_pulses = chain_efficiency(chain.parent, values)
     print(f"* model window {model_pulses} pulses, transistor window {chain_pulses} pulses")
-    figures.update(rectifier_comparison(folder, parameter_file, values, seconds))
     for name, value in seconds.items():
         print(f"* ngspice {name}: {value:.1f} s")
     result = {
@@ -675,6 +674,22 @@ def efficiency(folder):
         "ngspice_total_s": sum(seconds.values()),
     }
     result.update(figures)
+    return result
+
+
+def rectifier(folder):
+    """The rectifier's block runs, its fit, and its efficiency on the model and on transistors."""
+    runs = rectifier_runs(folder)
+    values = fit_rectifier(runs)
+    seconds = {name: result[1] for name, (_, result) in runs.items()}
+    parameter_file = folder / "rectifier.params"
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    parameters.write(parameter_file, values, f"Awalift rectifier model parameters, block runs at corner {corner} in {folder}")
+    result = rectifier_comparison(folder, parameter_file, values, seconds)
+    for name, value in seconds.items():
+        print(f"* ngspice {name}: {value:.1f} s")
+    result.update(rectifier_figures(values))
+    result["ngspice_total_s"] = sum(seconds.values())
     return result
 
 
@@ -959,7 +974,7 @@ def record_ac(folder):
     return result
 
 
-COMMANDS = {"efficiency": efficiency, "sweep": sweep, "record": record, "record_ac": record_ac}
+COMMANDS = {"efficiency": efficiency, "rectifier": rectifier, "sweep": sweep, "record": record, "record_ac": record_ac}
 
 
 def main(argv):

@@ -19,9 +19,9 @@ vvout  vout   0    {vout_level}
 * the quiescent currents.
 vac2   ac2    0    0
 vac1   ac1    0    pwl(0 {level - 0.05} 10u {level - 0.05} 20u {level + 0.08} 22u {level + 0.08}
-+                      28.5u {level - 0.05} 60u {level - 0.05} 70u {level + 0.08} 130u {level + 0.08}
-+                      143u {level - 0.05} 150u {level - 0.05} 160u {level + 0.08} 220u {level + 0.08}
-+                      350u {level - 0.05})
++                      28.5u {level - 0.05} 110u {level - 0.05} 120u {level + 0.08} 180u {level + 0.08}
++                      193u {level - 0.05} 200u {level - 0.05} 210u {level + 0.08} 270u {level + 0.08}
++                      400u {level - 0.05})
 
 xrect  ac1 ac2 vin vddh vddh vout vref 0   input_rectifier
 
@@ -29,7 +29,7 @@ xrect  ac1 ac2 vin vddh vddh vout vref 0   input_rectifier
 
 .control
 set num_threads=1
-tran 20n 350u 0 50n
+tran 20n 400u 0 50n
 write model_rectifier_active.raw
 rusage totalcputime
 .endc
