@@ -78,14 +78,26 @@ def gather(run):
     for corner in CORNERS:
         folder = corner_folder(run, corner)
         records[corner] = {name: read_table(folder / name) for name in TABLES}
-        ac_folder = corner_folder(run, corner, AC_BENCH)
-        records[corner].update({name: read_table(ac_folder / name) for name in AC_TABLES})
         try:
             records[corner]["parameters"] = parameters.read(folder / "model.params")
-            records[corner]["ac_parameters"] = parameters.read(ac_folder / "model.params")
         except parameters.ParameterError as error:
             raise RecordError(str(error)) from None
     return records
+
+
+def gather_ac(run):
+    """({corner: AC tables and parameters} for the corners that hold them, {corner: why not} for the rest)."""
+    records, missing = {}, {}
+    for corner in CORNERS:
+        try:
+            folder = corner_folder(run, corner, AC_BENCH)
+            record = {name: read_table(folder / name) for name in AC_TABLES}
+            record["ac_parameters"] = parameters.read(folder / "model.params")
+        except (RecordError, parameters.ParameterError) as error:
+            missing[corner] = str(error)
+            continue
+        records[corner] = record
+    return records, missing
 
 
 # ---------------------------------------------------------------------------
@@ -119,33 +131,35 @@ def write_tables(records, out, source):
 
 
 def write_ac_tables(records, out, source):
-    names = sorted(name for name in records[CORNERS[0]]["ac_parameters"] if name.startswith(RECTIFIER_NAMES))
-    rows = [dict({"parameter": name}, **{corner: records[corner]["ac_parameters"].get(name) for corner in CORNERS})
+    corners = [corner for corner in CORNERS if corner in records]
+    first = records[corners[0]]
+    names = sorted(name for name in first["ac_parameters"] if name.startswith(RECTIFIER_NAMES))
+    rows = [dict({"parameter": name}, **{corner: records[corner]["ac_parameters"].get(name) for corner in corners})
             for name in names]
     write_csv(out / "rectifier_parameters.csv", f"Model parameters of the input rectifier in SI units, {source}",
-              ["parameter"] + CORNERS, rows)
+              ["parameter"] + corners, rows)
 
-    columns = list(records[CORNERS[0]]["ac.csv"][0])
-    rows = [dict({"corner": corner}, **row) for corner in CORNERS for row in records[corner]["ac.csv"]]
+    columns = list(first["ac.csv"][0])
+    rows = [dict({"corner": corner}, **row) for corner in corners for row in records[corner]["ac.csv"]]
     write_csv(out / "ac.csv", "Model on the coil from 0.1 to 0.5 s with 1 ms load steps (10 kOhm, 100 kOhm, "
               "divider alone, 10 kOhm), the boost per pulse at a 50 ns step, VIN and VOUT ranges and efficiency "
               f"from the EMF into the load, {source}",
               ["corner"] + columns, rows)
 
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         for name in AC_RUNS:
             for row in thinned(records[corner][name], AC_POINTS):
                 rows.append(dict({"corner": corner, "run": name[3:-4]}, **row))
-    columns = list(records[CORNERS[0]][AC_RUNS[0]][0])
+    columns = list(first[AC_RUNS[0]][0])
     write_csv(out / "ac_trace.csv", f"Model on the coil, VIN and VOUT low and high and rail averages in "
               f"{AC_POINTS} bins of each run (e09_f100 is E 0.9 V at 100 Hz), {source}",
               ["corner", "run"] + columns, rows)
 
-    rows = [dict({"corner": corner}, **row) for corner in CORNERS
+    rows = [dict({"corner": corner}, **row) for corner in corners
             for row in thinned(records[corner]["cold_start.csv"], 2 * AC_POINTS)]
     write_csv(out / "cold_start.csv", f"Model cold start from zero on the coil, E 0.9 V at 100 Hz, 10 kOhm, "
-              f"{2 * AC_POINTS} bins, {source}", ["corner"] + list(records[CORNERS[0]]["cold_start.csv"][0]), rows)
+              f"{2 * AC_POINTS} bins, {source}", ["corner"] + list(first["cold_start.csv"][0]), rows)
 
 
 def thinned(rows, points):
@@ -225,7 +239,7 @@ def plot_steps(records, out, source):
 def plot_ac(records, out, source):
     figure, axes = pyplot.subplots(2, 4, figsize=(11, 5), sharex="col")
     for column, name in enumerate(AC_RUNS):
-        for corner in CORNERS:
+        for corner in [corner for corner in CORNERS if corner in records]:
             rows = records[corner][name]
             seconds = [row["time_s"] for row in rows]
             axes[0][column].fill_between(seconds, [row["vin_low_v"] for row in rows],
@@ -247,7 +261,7 @@ def plot_ac(records, out, source):
 
 def plot_cold_start(records, out, source):
     figure, (vin, rails) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True)
-    for corner in CORNERS:
+    for corner in [corner for corner in CORNERS if corner in records]:
         rows = records[corner]["cold_start.csv"]
         milli = [1e3 * row["time_s"] for row in rows]
         vin.plot(milli, [row["vin_high_v"] for row in rows], color=COLOURS[corner], linewidth=0.8, label=corner)
@@ -284,12 +298,20 @@ def main(argv):
         return 1
     out.mkdir(parents=True, exist_ok=True)
     write_tables(records, out, source)
-    write_ac_tables(records, out, source)
     plot_sweep(records, out, source)
     plot_steps(records, out, source)
-    plot_ac(records, out, source)
-    plot_cold_start(records, out, source)
-    return 0
+
+    # A corner without an AC record is named in every AC table and plot, and fails the target.
+    ac_records, missing = gather_ac(run)
+    for corner, why in missing.items():
+        print(f"error: model records: no AC record of corner {corner}: {why}", file=sys.stderr)
+    if not ac_records:
+        return 1
+    ac_source = source + "".join(f"; no record of {corner}, whose run failed" for corner in missing)
+    write_ac_tables(ac_records, out, ac_source)
+    plot_ac(ac_records, out, ac_source)
+    plot_cold_start(ac_records, out, ac_source)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

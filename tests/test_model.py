@@ -568,6 +568,18 @@ def write_ac_record(folder):
                                                "coil_resistance": 10.0}, "made by the test")
 
 
+def test_records_name_a_corner_without_ac_record(tmp_path, capsys):
+    test_records_written_from_every_corner(tmp_path)
+    shutil.rmtree(tmp_path / "run" / "spec" / model_records.AC_BENCH / "slow_cold")
+    out = tmp_path / "doc_missing"
+    assert model_records.main(["model_records", str(tmp_path / "run"), str(out)]) == 1
+    assert "no AC record of corner slow_cold" in capsys.readouterr().err
+    lines = (out / "ac.csv").read_text().splitlines()
+    assert "no record of slow_cold" in lines[0]
+    assert not any(line.startswith("slow_cold,") for line in lines)
+    assert (out / "ac_input.png").stat().st_size > 10e3
+
+
 def test_ac_figures_known_answer():
     figures = model.ac_figures(synthetic_ac_trace())
     assert figures["efficiency_pct"] == pytest.approx(50.0)
