@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_rectifier.py   Input rectifier fits and model
+# test_rectifier_model.py   Input rectifier fits and model
 # ---------------------------------------------------------------------------
 import math
 import shutil
