@@ -14,8 +14,9 @@ vcoil  coilm  ac1    0
 rfloat ac2    0      1g
 
 * storage, board and the macro's draw on VIN
-* The draw is the macro's input power at full load, as a constant power
-* that falls off linearly below 0.3 V.
+* The draw is the macro's input power at full load, 1.59 mW as the chain
+* draws it at tt and 0.70 V, held constant down to 0.3 V and falling off
+* linearly below.
 vvin   vinpin vin    0
 cstore vin    esr    220u
 resr   esr    0      50m
