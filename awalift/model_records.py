@@ -291,27 +291,30 @@ def main(argv):
         return 2
     run, out = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     source = f"made by 'make model-records' from the sign-off run of {CONFIGURATION} in {run}"
+    # Each part is written from the records that it has, so that a failed
+    # bench leaves the other's tables current. Any failure fails the target.
     try:
         records = gather(run)
     except RecordError as error:
         print(f"error: model records: {error}", file=sys.stderr)
-        return 1
-    out.mkdir(parents=True, exist_ok=True)
-    write_tables(records, out, source)
-    plot_sweep(records, out, source)
-    plot_steps(records, out, source)
-
-    # A corner without an AC record is named in every AC table and plot, and fails the target.
+        records = None
     ac_records, missing = gather_ac(run)
     for corner, why in missing.items():
         print(f"error: model records: no AC record of corner {corner}: {why}", file=sys.stderr)
-    if not ac_records:
+    if records is None and not ac_records:
         return 1
-    ac_source = source + "".join(f"; no record of {corner}, whose run failed" for corner in missing)
-    write_ac_tables(ac_records, out, ac_source)
-    plot_ac(ac_records, out, ac_source)
-    plot_cold_start(ac_records, out, ac_source)
-    return 1 if missing else 0
+
+    out.mkdir(parents=True, exist_ok=True)
+    if records is not None:
+        write_tables(records, out, source)
+        plot_sweep(records, out, source)
+        plot_steps(records, out, source)
+    if ac_records:
+        ac_source = source + "".join(f"; no record of {corner}, whose run failed" for corner in missing)
+        write_ac_tables(ac_records, out, ac_source)
+        plot_ac(ac_records, out, ac_source)
+        plot_cold_start(ac_records, out, ac_source)
+    return 1 if records is None or missing else 0
 
 
 if __name__ == "__main__":
