@@ -180,3 +180,148 @@ def settled(first, second, third, still=2e-3):
     if step == later or later / step <= 0 or later / step >= 1:
         raise FitError(f"the averages {first:g}, {second:g}, {third:g} do not settle")
     return third + later * (later / step) / (1 - later / step)
+
+
+# ---------------------------------------------------------------------------
+# Input rectifier
+# ---------------------------------------------------------------------------
+
+def path_line(drops, amps, low, high):
+    """Resistance and zero-current drop of a path from the samples carrying low to high amps."""
+    drops, amps = numpy.asarray(drops, dtype=float), numpy.asarray(amps, dtype=float)
+    inside = (amps >= low) & (amps <= high)
+    if inside.sum() < 5 or numpy.ptp(amps[inside]) <= 0:
+        raise FitError(f"fewer than five samples between {low:g} and {high:g} A")
+    resistance, drop = numpy.polyfit(amps[inside], drops[inside], 1)
+    if resistance <= 0:
+        raise FitError(f"a path resistance of {resistance:g} ohm, so a sign is swapped")
+    return float(resistance), float(drop)
+
+
+def turn_off(time, drops, amps, level=0.3e-3, quiet=1e-6):
+    """Drop across the active switch and its fall rate where a falling ramp ends its conduction.
+
+    The end is the last sample after the peak current at which the current,
+    of either sign, exceeds level, before it stays below level for quiet
+    seconds. A current that only passes through zero on its way to reverse
+    conduction does not end it, and a later turn-on in reverse does not count.
+    """
+    time, drops, amps = (numpy.asarray(wave, dtype=float) for wave in (time, drops, amps))
+    if time.size < 10:
+        raise FitError("a turn-off ramp of fewer than ten samples")
+    start = int(numpy.argmax(amps))
+    if amps[start] <= level:
+        raise FitError(f"the switch never carries more than {level:g} A on the ramp")
+    conducting = numpy.abs(amps) > level
+    opened = None
+    for index in range(start, time.size - 1):
+        if conducting[index] and not conducting[index + 1]:
+            later = numpy.nonzero(conducting[index + 1:])[0]
+            resumes = time[index + 1 + later[0]] if later.size else math.inf
+            if resumes - time[index] >= quiet:
+                opened = index
+                break
+    if opened is None or time[-1] - time[opened] < quiet:
+        raise FitError("the switch is still conducting at the end of the ramp")
+    if opened - start < 5:
+        raise FitError("the conduction ends within five samples of the peak current")
+    rate = -numpy.polyfit(time[start:opened + 1], drops[start:opened + 1], 1)[0]
+    if rate <= 0:
+        raise FitError("the drop across the switch does not fall")
+    return float(drops[opened]), float(rate)
+
+
+def turn_on(drops, amps, jump):
+    """Drop across the open switch at the sample before the current first jumps by more than jump."""
+    drops, amps = numpy.asarray(drops, dtype=float), numpy.asarray(amps, dtype=float)
+    steps = numpy.nonzero(numpy.diff(amps) > jump)[0]
+    if not steps.size or steps[0] == 0:
+        raise FitError(f"the current never jumps by {jump:g} A, or jumps at once")
+    return float(drops[steps[0]])
+
+
+def hold_time(time, amps, jump, level, quiet=1e-6):
+    """Time from the turn-on, the first jump of current, to the end of that conduction.
+
+    On a fall that reaches the far side of zero within the turn-on hold, the
+    switch carries reverse current until the hold runs out. The conduction
+    ends where the current stays below level for quiet seconds.
+    """
+    time, amps = numpy.asarray(time, dtype=float), numpy.asarray(amps, dtype=float)
+    steps = numpy.nonzero(numpy.diff(amps) > jump)[0]
+    if not steps.size:
+        raise FitError(f"the current never jumps by {jump:g} A")
+    start = steps[0] + 1
+    conducting = numpy.abs(amps) > level
+    for index in range(start, time.size - 1):
+        if conducting[index] and not conducting[index + 1]:
+            later = numpy.nonzero(conducting[index + 1:])[0]
+            if (time[index + 1 + later[0]] if later.size else time[-1]) - time[index] >= quiet:
+                if amps[index] >= 0:
+                    raise FitError("the switch opens on forward current, so the fall never reached the hold")
+                return float(time[index] - time[start])
+    raise FitError("the switch never opens after its turn-on")
+
+
+def fit_comparator(fast, slow):
+    """Offset and delay from two turn-offs, each (drop at opening, fall rate in V/s).
+
+    The switch opens one delay after the drop falls through the offset, so
+    drop = offset - rate * delay. The pin's edge reaches the comparator through
+    the switch's own gate capacitance as well, so the delay can come out
+    negative, and the model then opens the switch at once.
+    """
+    (fast_drop, fast_rate), (slow_drop, slow_rate) = fast, slow
+    if fast_rate <= slow_rate:
+        raise FitError(f"the fast ramp ({fast_rate:g} V/s) is not faster than the slow one ({slow_rate:g} V/s)")
+    delay = (slow_drop - fast_drop) / (fast_rate - slow_rate)
+    return {"rectifier_offset": float(slow_drop + slow_rate * delay), "rectifier_delay": float(delay)}
+
+
+def first_conduction(volts, amps, idle, gap=0.2e-3):
+    """Pin level at which the current first leaves its idle value by more than gap."""
+    volts, amps = numpy.asarray(volts, dtype=float), numpy.asarray(amps, dtype=float)
+    away = numpy.nonzero(numpy.abs(amps - idle) > gap)[0]
+    if not away.size or away[0] == 0:
+        raise FitError("the path never conducts on the ramp, or conducts from its start")
+    return float(volts[away[0]])
+
+
+def hysteresis(time, volts, state, level):
+    """Rising and falling thresholds of a latch: volts where state crosses level up, then down."""
+    time, volts, state = (numpy.asarray(wave, dtype=float) for wave in (time, volts, state))
+    above = state > level
+    rises = numpy.nonzero(~above[:-1] & above[1:])[0]
+    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    if not rises.size or not falls.size or falls[-1] < rises[0]:
+        raise FitError("the latch does not set and clear on the triangle")
+    rise = float(volts[rises[0] + 1])
+    fall = float(volts[falls[falls > rises[0]][0] + 1])
+    if fall >= rise:
+        raise FitError(f"the latch clears at {fall:g} V, not below where it sets ({rise:g} V)")
+    return rise, fall
+
+
+def stop_turn_off(time, state, level, amps):
+    """Lag and collapse time of the switch current after a stop sets.
+
+    The lag runs from the stop's crossing of level to where the current has
+    fallen to 90 % of its value there, and the collapse is the fall from 90 to
+    10 % stretched to the whole of a straight fall.
+    """
+    time, state, amps = (numpy.asarray(wave, dtype=float) for wave in (time, state, amps))
+    sets = numpy.nonzero((state[:-1] <= level) & (state[1:] > level))[0]
+    if not sets.size:
+        raise FitError("the stop never sets")
+    start = sets[0] + 1
+    held = amps[start]
+    if held <= 0:
+        raise FitError(f"the switch carries {held:g} A when the stop sets, so nothing conducts or a sign is swapped")
+    after = amps[start:]
+    high = numpy.nonzero(after < 0.9 * held)[0]
+    low = numpy.nonzero(after < 0.1 * held)[0]
+    if not high.size or not low.size:
+        raise FitError("the switch current never falls after the stop sets")
+    lag = float(time[start + high[0]] - time[start])
+    collapse = float(time[start + low[0]] - time[start + high[0]]) / 0.8
+    return lag, collapse

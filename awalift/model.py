@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # model.py   Block runs, model parameters and model comparison
 # ---------------------------------------------------------------------------
-"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|sweep|record.
+"""Command bench of the SystemVerilog model: python3 -m awalift.model efficiency|rectifier|sweep|record|record_ac.
 
 Runs at the corner that signoff sets, in $SIGNOFF_DIR, and prints figures as "name = value".
 """
@@ -11,16 +11,20 @@ import pathlib
 import re
 import subprocess
 import sys
+from time import monotonic
 
 import numpy
 
-from . import cputime, fit, measure, parameters, post, raw
+from . import cputime, fit, measure, parameters, post, raw, reservoirs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 SOURCES = ["parameters.sv", "boost_pulse.sv", "boost.sv", "pump.sv", "ldo.sv", "bias_clock.sv",
            "awalift_model.sv", "awalift_model_tb.sv"]
+RECTIFIER_SOURCES = ["parameters.sv", "rectifier.sv", "rectifier_tb.sv"]
+AC_SOURCES = ["parameters.sv", "boost_pulse.sv", "boost.sv", "pump.sv", "ldo.sv", "bias_clock.sv", "rectifier.sv",
+              "awalift_ac_model.sv", "awalift_ac_tb.sv"]
 
 # ---------------------------------------------------------------------------
 # Operating points of the block runs
@@ -53,6 +57,38 @@ STEP_EVERY = 2
 STEP_BAND = 0.01
 FINAL_SPAN = 100e-6
 TRACE_POINTS = 300
+
+# input rectifier block runs and comparison
+RECTIFIER_LEVEL = 0.65
+PASSIVE_LEVEL = 0.45
+RISE_WINDOW = (10e-6, 22e-6)
+HOLD_WINDOW = (10e-6, 110e-6)
+TURN_ON_JUMP = 1e-3
+TURN_OFF_LEVEL = 0.3e-3
+FAST_FALL = (180e-6, 200e-6)
+SLOW_FALL = (270e-6, 400e-6)
+IDLE_WINDOW = (5e-6, 10e-6)
+PASSIVE_FIT_FROM = -0.05
+STOP_PROBE = "xrect.stop"
+AC_EMF = 0.9
+AC_FREQUENCY = 100.0
+AC_POWER = 1.59e-3
+AC_SETTLE = 0.1
+STOP_MARGIN = 5e-3
+
+# AC records: the boost per pulse at a 50 ns step, half a second a run
+AC_RUNS = [(0.9, 100.0), (1.2, 100.0), (0.9, 1000.0), (1.2, 1000.0)]
+AC_DURATION = 0.5
+AC_SETTLE_TIME = 0.1
+AC_BIN = 20e-6
+AC_START_VIN = 0.70
+COLD_DURATION = 0.6
+COLD_LOAD = 10e3
+AC_TRACE_POINTS = 1000
+# The plan's undervoltage hold keeps the boost off until VIN passes 0.60 V,
+# and the model releases it again below 0.50 V. Neither level is fitted.
+UNDERVOLTAGE = (0.60, 0.50)
+RECTIFIER_VOUT = 2.4
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small|measure.*failed", re.I)
 
@@ -218,6 +254,210 @@ def fit_ldo(ldo, path):
 
 
 # ---------------------------------------------------------------------------
+# Input rectifier
+# ---------------------------------------------------------------------------
+
+def deck_element(template, name):
+    """Value of a two-node element of a deck under benches/, in SI units."""
+    text = (BENCHES / template).read_text()
+    units = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "k": 1e3, "": 1.0}
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+([0-9.]+)([unpmk]?)\s*$", text, re.M)
+    if not match:
+        raise ModelError(f"{template} holds no {name}")
+    return float(match.group(1)) * units[match.group(2)]
+
+
+def rectifier_constants():
+    """Coil and VIN storage of the rectifier's coil bench."""
+    template = "model_rectifier_ac.sp"
+    return {
+        "coil_resistance": deck_element(template, "rcoil"),
+        "coil_inductance": deck_element(template, "lcoil"),
+        "storage_capacitance": deck_element(template, "cstore") + deck_element(template, "cboard"),
+    }
+
+
+def window(plot, names, start, stop):
+    inside = (plot.time >= start) & (plot.time <= stop)
+    if inside.sum() < 10:
+        raise ModelError(f"fewer than ten samples between {start:g} and {stop:g} s")
+    return [plot.time[inside]] + [plot[name][inside] for name in names]
+
+
+def active_figures(folder, level=RECTIFIER_LEVEL, vout=RECTIFIER_VOUT):
+    """Path resistance, comparator thresholds and delay, and the idle supply currents of the active run."""
+    plot = raw.last(folder / "model_rectifier_active.raw")
+    _, pin, amps = window(plot, ["ac1", "i(vvin)"], *RISE_WINDOW)
+    turn_on = fit.turn_on(pin - level, amps, TURN_ON_JUMP)
+    time, amps = window(plot, ["i(vvin)"], *HOLD_WINDOW)
+    hold = fit.hold_time(time, amps, TURN_ON_JUMP, TURN_OFF_LEVEL)
+
+    # path line over the low currents of the fast fall, with the switch closed
+    _, pin, amps = window(plot, ["ac1", "i(vvin)"], *FAST_FALL)
+    peak = float(amps.max())
+    resistance, _ = fit.path_line(pin - level, amps, 0.05 * peak, 0.3 * peak)
+    turn_offs = []
+    for start, stop in (FAST_FALL, SLOW_FALL):
+        time, pin, amps = window(plot, ["ac1", "i(vvin)"], start, stop)
+        turn_offs.append(fit.turn_off(time, pin - level, amps, TURN_OFF_LEVEL))
+
+    values = {"rectifier_path_resistance": resistance, "rectifier_turn_on": turn_on, "rectifier_hold": hold}
+    values.update(fit.fit_comparator(*turn_offs))
+    for name, source in (("rectifier_quiescent_current", "i(vvddh)"), ("rectifier_vout_current", "i(vvout)")):
+        values[name] = -measure.average(plot.time, plot[source], *IDLE_WINDOW)
+        if values[name] < 0:
+            raise ModelError(f"{folder}: the idle rectifier gives {-values[name]:g} A back through {source}, "
+                             "so a sign is swapped")
+    return values
+
+
+def passive_figures(folder, level=PASSIVE_LEVEL):
+    """Threshold, resistance and drop of the passive path from the coil's ramp at a cold start."""
+    plot = raw.last(folder / "model_rectifier_passive.raw")
+    pin, amps = plot["ac1"] - plot["ac2"], plot["i(vcoil)"]
+    threshold = fit.first_conduction(pin, amps, 0.0)
+    near = pin >= level + PASSIVE_FIT_FROM
+    resistance, drop = fit.path_line(pin[near] - level, amps[near], float(amps[near].min()), float(amps[near].max()))
+    return {"rectifier_passive_threshold": threshold, "rectifier_passive_resistance": resistance,
+            "rectifier_passive_drop": drop}
+
+
+def stop_figures(folder):
+    plot = raw.last(folder / "model_rectifier_stop.raw")
+    name = f"{STOP_PROBE}"
+    if name not in plot:
+        raise ModelError(f"{folder}: the raw file holds no {name}")
+    state = plot[name]
+    level = 0.5 * (state.max() + state.min())
+    rise, fall = fit.hysteresis(plot.time, plot["vin"], state, level)
+    lag, collapse = fit.stop_turn_off(plot.time, state, level, plot["i(vcoil)"])
+    return {"rectifier_stop_rise": rise, "rectifier_stop_fall": fall, "rectifier_stop_lag": lag,
+            "rectifier_stop_collapse": collapse}
+
+
+def rectifier_runs(folder):
+    """Runs the rectifier's block decks and returns {name: (deck, (printed values, seconds))}."""
+    runs = {}
+    for name, values in (("active", {"level": RECTIFIER_LEVEL, "hold": HOLD}), ("passive", {"level": PASSIVE_LEVEL}),
+                         ("stop", {"hold": HOLD})):
+        path = deck(f"model_rectifier_{name}.sp", folder / f"rectifier_{name}", values)
+        runs[f"rectifier_{name}"] = (path, simulate(path))
+    return runs
+
+
+def fit_rectifier(runs):
+    """Rectifier parameters from its finished block runs."""
+    values = rectifier_constants()
+    values.update(active_figures(runs["rectifier_active"][0].parent))
+    values.update(passive_figures(runs["rectifier_passive"][0].parent))
+    values.update(stop_figures(runs["rectifier_stop"][0].parent))
+    return values
+
+
+def rectifier_figures(values):
+    return {
+        "rectifier_path_ohm": values["rectifier_path_resistance"],
+        "rectifier_turn_on_mv": 1e3 * values["rectifier_turn_on"],
+        "rectifier_offset_mv": 1e3 * values["rectifier_offset"],
+        "rectifier_delay_ns": 1e9 * values["rectifier_delay"],
+        "rectifier_hold_us": 1e6 * values["rectifier_hold"],
+        "rectifier_quiescent_ua": 1e6 * values["rectifier_quiescent_current"],
+        "rectifier_vout_ua": 1e6 * values["rectifier_vout_current"],
+        "rectifier_stop_rise_v": values["rectifier_stop_rise"],
+        "rectifier_stop_fall_v": values["rectifier_stop_fall"],
+        "rectifier_stop_lag_us": 1e6 * values["rectifier_stop_lag"],
+        "rectifier_stop_collapse_us": 1e6 * values["rectifier_stop_collapse"],
+        "rectifier_passive_threshold_v": values["rectifier_passive_threshold"],
+        "rectifier_passive_ohm": values["rectifier_passive_resistance"],
+        "rectifier_passive_drop_mv": 1e3 * values["rectifier_passive_drop"],
+    }
+
+
+def rectifier_efficiency(time, vin, output_current, terminal_voltage, coil_current, supply_power, begin, end):
+    """Power into VIN over power into AC1 and AC2 and the rectifier's supplies over [begin, end]."""
+    into_vin = measure.integral(time, numpy.asarray(vin) * numpy.asarray(output_current), begin, end)
+    into_pins = measure.integral(time, numpy.asarray(terminal_voltage) * numpy.asarray(coil_current), begin, end)
+    supplies = measure.integral(time, supply_power, begin, end)
+    if into_pins <= 0:
+        raise ModelError(f"the coil gives {into_pins:g} J into AC1 and AC2, so a sign is swapped or nothing ran")
+    if into_vin < 0 or supplies < 0:
+        raise ModelError(f"the rectifier gives {into_vin:g} J into VIN and {-supplies:g} J to its supplies, "
+                         "so a sign is swapped")
+    return into_vin / (into_pins + supplies)
+
+
+def compile_rectifier(folder):
+    binary = folder / "rectifier.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(MODEL / name) for name in RECTIFIER_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_rectifier(binary, parameter_file, folder, name, start_vin, duration, values, emf=AC_EMF,
+                  frequency=AC_FREQUENCY, power=AC_POWER, every=1):
+    """The rectifier model alone on the storage and the macro's input power; returns its trace."""
+    trace = folder / f"{name}.trace"
+    arguments = [f"+params={parameter_file}", f"+amplitude={emf}", f"+frequency={frequency}",
+                 f"+capacitance={values['storage_capacitance']}", f"+power={power}", f"+duration={duration}",
+                 f"+start_vin={start_vin}", "+run=1", f"+trace={trace}", f"+every={every}"]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"rectifier model run {name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_trace(trace)
+
+
+def trace_efficiency(trace, begin, end, vddh=HOLD, vout=RECTIFIER_VOUT):
+    supplies = vddh * trace["supply_current"] + vout * trace["vout_current"]
+    return rectifier_efficiency(trace["time"], trace["vin"], trace["output_current"], trace["terminal_voltage"],
+                                trace["coil_current"], supplies, begin, end)
+
+
+def raw_efficiency(folder, begin, end):
+    plot = raw.last(folder / "model_rectifier_ac.raw")
+    supplies = -plot["vddh"] * plot["i(vvddh)"] - plot["vout"] * plot["i(vvout)"]
+    return rectifier_efficiency(plot.time, plot["vin"], plot["i(vvin)"], plot["ac1"] - plot["ac2"],
+                                plot["i(vcoil)"], supplies, begin, end)
+
+
+def settled_start(trace, period, margin=STOP_MARGIN, stop_fall=None):
+    """VIN at the start of the last whole period of a settling trace, kept below the stop's release."""
+    time, vin = trace["time"], trace["vin"]
+    last = numpy.floor(time[-1] / period + 1e-9) * period - period
+    if last < period:
+        raise ModelError(f"a settling trace of {time[-1]:g} s holds fewer than two periods")
+    level = float(numpy.interp(last, time, vin))
+    return min(level, stop_fall - margin) if stop_fall is not None else level
+
+
+def rectifier_comparison(folder, parameter_file, values, seconds):
+    """Model and transistor rectifier efficiency over one period from the model's settled VIN."""
+    binary = compile_rectifier(folder)
+    period = 1 / AC_FREQUENCY
+    settling = run_rectifier(binary, parameter_file, folder, "rectifier_settle", values["rectifier_stop_fall"],
+                             AC_SETTLE, values, every=40)
+    start = settled_start(settling, period, stop_fall=values["rectifier_stop_fall"])
+    trace = run_rectifier(binary, parameter_file, folder, "rectifier_period", start, period, values)
+    model_share = trace_efficiency(trace, 0.0, period)
+
+    path = deck("model_rectifier_ac.sp", folder / "rectifier_ac",
+                {"emf": AC_EMF, "start_vin": f"{start:.6f}", "load_mw": AC_POWER * 1e3, "hold": HOLD})
+    _, seconds["rectifier_ac"] = simulate(path)
+    transistor_share = raw_efficiency(path.parent, 0.0, period)
+    plot = raw.last(path.parent / "model_rectifier_ac.raw")
+    print(f"* rectifier from VIN {start:.4f} V: model VIN {trace['vin'].min():.4f} to {trace['vin'].max():.4f} V, "
+          f"transistors {plot['vin'].min():.4f} to {plot['vin'].max():.4f} V")
+    return {
+        "rectifier_error_pts": abs(100 * (model_share - transistor_share)),
+        "rectifier_model_pct": 100 * model_share,
+        "rectifier_transistor_pct": 100 * transistor_share,
+        "rectifier_start_vin_v": start,
+    }
+
+
+# ---------------------------------------------------------------------------
 # Parameter runs and fit
 # ---------------------------------------------------------------------------
 
@@ -238,14 +478,16 @@ def block_runs(folder):
     return runs
 
 
-def fit_blocks(runs):
-    """Model parameters and figures from the finished block runs."""
+RESERVOIR_NAMES = {"boost_capacitance": "xdut.vboost", "pump_capacitance": "xdut.vpump", "output_capacitance": "vout"}
+
+
+def fit_blocks(runs, capacitances):
+    """Model parameters and figures from the finished block runs and the reservoirs at the corner."""
     results = {name: result for name, (_, result) in runs.items()}
     constants = bench_constants()
     values = dict(constants)
-    for name, capacitance in (("boost_capacitance", "xdut.vboost"), ("pump_capacitance", "xdut.vpump"),
-                              ("output_capacitance", "vout")):
-        values[name] = post.RESERVOIRS[capacitance]
+    for name, net in RESERVOIR_NAMES.items():
+        values[name] = capacitances[net]
 
     boost = [boost_figures(runs[f"boost_{key}"][0].parent) for key in INPUT_LEVELS]
     values.update(fit.fit_boost(boost, constants["inductance"], constants["inductor_resistance"]))
@@ -363,23 +605,24 @@ def read_trace(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def model_efficiency(trace, load_ohms):
+def model_efficiency(trace, load_ohms, values):
     """Efficiency of a model trace, with the window and stored energy of the transistor bench."""
     time, vout = trace["time"], trace["vout"]
     begin, end, pulses = measure.pulse_window(time, trace["pulse"], 0.5, time[0], time[-1])
-    stored = [(post.RESERVOIRS["xdut.vboost"], trace["vboost"]), (post.RESERVOIRS["xdut.vpump"], trace["vpump"]),
-              (post.RESERVOIRS["vout"], vout)]
+    stored = [(values["boost_capacitance"], trace["vboost"]), (values["pump_capacitance"], trace["vpump"]),
+              (values["output_capacitance"], vout)]
     return measure.efficiency(time, trace["vin"], trace["input_current"], vout, vout / load_ohms, begin, end, stored), pulses
 
 
-def chain_efficiency(folder, load_ohms=LOAD_OHMS):
+def chain_efficiency(folder, values, load_ohms=LOAD_OHMS):
     plot = raw.last(folder / "model_chain.raw")
     time = plot.time
     gate, level = post._turn_ons(plot)
     begin, end, pulses = measure.pulse_window(time, gate, level, *CHAIN_WINDOW)
     volts_in, amps_in = post._input(plot)
     vout = plot["vout"]
-    return measure.efficiency(time, volts_in, amps_in, vout, vout / load_ohms, begin, end, post._stored(plot)), pulses
+    stored = [(values[name], plot[net]) for name, net in RESERVOIR_NAMES.items()]
+    return measure.efficiency(time, volts_in, amps_in, vout, vout / load_ohms, begin, end, stored), pulses
 
 
 def chain_output(folder):
@@ -393,9 +636,18 @@ def chain_output(folder):
 # Commands
 # ---------------------------------------------------------------------------
 
-def prepare(folder):
+def prepare(folder, rectifier=False):
     runs = block_runs(folder)
-    values, figures, seconds = fit_blocks(runs)
+    capacitances = reservoirs.of_model(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                       folder / "reservoirs")
+    values, figures, seconds = fit_blocks(runs, capacitances)
+    figures.update({f"{name.split('_')[0]}_capacitance_nf": 1e9 * values[name] for name in RESERVOIR_NAMES})
+    if rectifier:
+        rectifier_blocks = rectifier_runs(folder)
+        values.update(fit_rectifier(rectifier_blocks))
+        values["undervoltage_rise"], values["undervoltage_fall"] = UNDERVOLTAGE
+        figures.update(rectifier_figures(values))
+        seconds.update({name: result[1] for name, (_, result) in rectifier_blocks.items()})
     parameter_file = folder / "model.params"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     parameters.write(parameter_file, values, f"Awalift model parameters, block runs at corner {corner} in {folder}")
@@ -410,8 +662,8 @@ def efficiency(folder):
     seconds["chain"] = chain_seconds
     binary = compile_model(folder)
     trace = run_model(binary, parameter_file, folder, "efficiency", 0.60, LOAD_OHMS, values)
-    model, model_pulses = model_efficiency(trace, LOAD_OHMS)
-    transistor, chain_pulses = chain_efficiency(chain.parent)
+    model, model_pulses = model_efficiency(trace, LOAD_OHMS, values)
+    transistor, chain_pulses = chain_efficiency(chain.parent, values)
     print(f"* model window {model_pulses} pulses, transistor window {chain_pulses} pulses")
     for name, value in seconds.items():
         print(f"* ngspice {name}: {value:.1f} s")
@@ -422,6 +674,22 @@ def efficiency(folder):
         "ngspice_total_s": sum(seconds.values()),
     }
     result.update(figures)
+    return result
+
+
+def rectifier(folder):
+    """The rectifier's block runs, its fit, and its efficiency on the model and on transistors."""
+    runs = rectifier_runs(folder)
+    values = fit_rectifier(runs)
+    seconds = {name: result[1] for name, (_, result) in runs.items()}
+    parameter_file = folder / "rectifier.params"
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    parameters.write(parameter_file, values, f"Awalift rectifier model parameters, block runs at corner {corner} in {folder}")
+    result = rectifier_comparison(folder, parameter_file, values, seconds)
+    for name, value in seconds.items():
+        print(f"* ngspice {name}: {value:.1f} s")
+    result.update(rectifier_figures(values))
+    result["ngspice_total_s"] = sum(seconds.values())
     return result
 
 
@@ -436,7 +704,7 @@ def sweep(folder):
             time, vout = trace["time"], trace["vout"]
             level = measure.average(time, vout, time[0], time[-1])
             ripple = measure.peak_to_peak(time, vout, time[0], time[-1])
-            share, _ = model_efficiency(trace, load)
+            share, _ = model_efficiency(trace, load, values)
             print(f"* {name}: vout {level:.4f} V, ripple {1e3 * ripple:.2f} mV, efficiency {100 * share:.2f} %")
             lows.append(vout.min())
             highs.append(vout.max())
@@ -457,9 +725,9 @@ def sweep(folder):
 # Records
 # ---------------------------------------------------------------------------
 
-def sweep_point(trace, load_ohms):
+def sweep_point(trace, load_ohms, values):
     time, vout = trace["time"], trace["vout"]
-    share, _ = model_efficiency(trace, load_ohms)
+    share, _ = model_efficiency(trace, load_ohms, values)
     return {
         "efficiency_pct": 100 * share,
         "vout_v": measure.average(time, vout, time[0], time[-1]),
@@ -523,14 +791,14 @@ def record(folder):
         for load in SWEEP_LOADS:
             trace = run_model(binary, parameter_file, folder, f"record_{vin:.3f}_{load / 1e3:.0f}k", vin, load, values)
             point = {"vin_v": vin, "load_ohms": load}
-            point.update(sweep_point(trace, load))
+            point.update(sweep_point(trace, load, values))
             points.append(point)
 
     # worst point on transistors
     worst = min(points, key=lambda point: point["efficiency_pct"])
     chain = deck("model_chain.sp", folder / "chain", {"input_level": worst["vin_v"], "load_ohms": worst["load_ohms"]})
     _, seconds["chain"] = simulate(chain)
-    transistor, _ = chain_efficiency(chain.parent, worst["load_ohms"])
+    transistor, _ = chain_efficiency(chain.parent, values, worst["load_ohms"])
     level, ripple = chain_output(chain.parent)
     for point in points:
         point["transistor_efficiency_pct"] = 100 * transistor if point is worst else None
@@ -576,7 +844,137 @@ def record(folder):
     return result
 
 
-COMMANDS = {"efficiency": efficiency, "sweep": sweep, "record": record}
+def compile_ac_model(folder):
+    binary = folder / "awalift_ac_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(MODEL / name) for name in AC_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_ac_model(binary, parameter_file, folder, name, emf, frequency, duration, loads, start, dwell=STEP_DWELL):
+    """The macro on the coil from a start (vin, vboost, vpump, vout); returns its binned trace."""
+    trace = folder / f"{name}.trace"
+    vin, vboost, vpump, vout = start
+    arguments = [f"+params={parameter_file}", f"+amplitude={emf}", f"+frequency={frequency}",
+                 f"+duration={duration}", f"+dwell={dwell}", f"+bin={AC_BIN}", f"+start_vin={vin}",
+                 f"+start_vboost={vboost}", f"+start_vpump={vpump}", f"+start_vout={vout}",
+                 f"+loads={','.join(f'{load:g}' for load in loads)}", f"+trace={trace}"]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"AC model run {name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    trace = read_trace(trace)
+    if trace["time"][-1] < duration * (1 - 1e-6):
+        raise ModelError(f"AC model run {name} stops at {trace['time'][-1]:g} s of {duration:g} s")
+    return trace
+
+
+def ac_figures(trace, settle=AC_SETTLE_TIME):
+    """VIN and VOUT ranges, efficiency from the EMF and the share of time stopped, after settle."""
+    time = trace["time"]
+    inside = time > settle
+    if inside.sum() < 10:
+        raise ModelError(f"fewer than ten bins after {settle:g} s")
+    first = numpy.nonzero(inside)[0][0] - 1
+    if first < 0:
+        raise ModelError("the trace starts after the settling time")
+    emf_energy = trace["emf_energy"][-1] - trace["emf_energy"][first]
+    output_energy = trace["output_energy"][-1] - trace["output_energy"][first]
+    if emf_energy <= 0 or output_energy < 0:
+        raise ModelError(f"the EMF gives {emf_energy:g} J for {output_energy:g} J out, so a sign is swapped")
+    return {
+        "vin_min_v": float(trace["vin_low"][inside].min()),
+        "vin_max_v": float(trace["vin_high"][inside].max()),
+        "vout_min_v": float(trace["vout_low"][inside].min()),
+        "vout_max_v": float(trace["vout_high"][inside].max()),
+        "efficiency_pct": 100 * output_energy / emf_energy,
+        "stopped_pct": 100 * float(trace["stopped"][inside].mean()),
+    }
+
+
+def cold_start_figures(trace, output_level, band=STEP_BAND):
+    """Times at which VIN passes the undervoltage release and VOUT last enters its band."""
+    time = trace["time"]
+    above = numpy.nonzero(trace["vin_high"] > UNDERVOLTAGE[0])[0]
+    if not above.size:
+        raise ModelError(f"VIN never passes {UNDERVOLTAGE[0]:g} V in {time[-1]:g} s")
+    outside = (trace["vout_low"] < output_level * (1 - band)) | (trace["vout_high"] > output_level * (1 + band))
+    if outside[-1]:
+        raise ModelError(f"VOUT is still outside {output_level:g} V +- {100 * band:g} % at {time[-1]:g} s")
+    last = numpy.nonzero(outside)[0]
+    return {"vin_release_ms": 1e3 * float(time[above[0]]),
+            "regulation_ms": 1e3 * float(time[last[-1]] if last.size else 0.0),
+            "vin_final_v": float(trace["vin_high"][-1])}
+
+
+def binned(trace, points):
+    """Fewer bins of a binned trace, keeping the extremes."""
+    groups = numpy.array_split(numpy.arange(trace["time"].size), points)
+    rows = []
+    for group in groups:
+        if not group.size:
+            continue
+        rows.append({"time_s": float(trace["time"][group[-1]]), "vin_low_v": float(trace["vin_low"][group].min()),
+                     "vin_high_v": float(trace["vin_high"][group].max()),
+                     "vout_low_v": float(trace["vout_low"][group].min()),
+                     "vout_high_v": float(trace["vout_high"][group].max()),
+                     "vboost_v": float(trace["vboost"][group].mean()), "vpump_v": float(trace["vpump"][group].mean()),
+                     "stopped": float(trace["stopped"][group].mean())})
+    return rows
+
+
+def record_ac(folder):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    parameter_file, values, figures, seconds = prepare(folder, rectifier=True)
+    binary = compile_ac_model(folder)
+    current = values["ldo_output"] * (1 / LOAD_OHMS + 1 / values["ldo_divider_resistance"])
+    start = (AC_START_VIN, HOLD, 3 * HOLD - values["pump_drop"] - current * values["pump_output_resistance"],
+             values["ldo_output"])
+    source = f"model at signoff corner {corner}, {folder}"
+
+    rows, result = [], {}
+    for emf, frequency in AC_RUNS:
+        name = f"ac_e{round(10 * emf):02d}_f{frequency:.0f}"
+        began = monotonic()
+        trace = run_ac_model(binary, parameter_file, folder, name, emf, frequency, AC_DURATION, STEP_LOADS, start)
+        row = {"emf_v": emf, "frequency_hz": frequency}
+        row.update(ac_figures(trace))
+        rows.append(row)
+        print(f"* {name}: {monotonic() - began:.0f} s of Icarus")
+        write_table(folder / f"{name}.csv", binned(trace, AC_TRACE_POINTS),
+                    f"Model on the coil, E {emf:g} V at {frequency:g} Hz, load steps every {STEP_DWELL * 1e3:g} ms "
+                    f"({', '.join(f'{load:g}' for load in STEP_LOADS)} ohm, 0 for the divider alone), "
+                    f"{AC_TRACE_POINTS} bins, {source}")
+        result.update({f"{name[3:]}_{key}": value for key, value in row.items() if key not in ("emf_v", "frequency_hz")})
+    write_table(folder / "ac.csv", rows, f"Model on the coil over {AC_SETTLE_TIME:g} to {AC_DURATION:g} s, "
+                                         f"efficiency from the EMF into the load, {source}")
+
+    began = monotonic()
+    trace = run_ac_model(binary, parameter_file, folder, "cold_start", AC_RUNS[0][0], AC_RUNS[0][1], COLD_DURATION,
+                         [COLD_LOAD], (0.0, 0.0, 0.0, 0.0), dwell=COLD_DURATION)
+    print(f"* cold_start: {monotonic() - began:.0f} s of Icarus")
+    cold = cold_start_figures(trace, values["ldo_output"])
+    write_table(folder / "cold_start.csv", binned(trace, AC_TRACE_POINTS),
+                f"Model cold start from zero on the coil, E {AC_RUNS[0][0]:g} V at {AC_RUNS[0][1]:g} Hz, "
+                f"{COLD_LOAD:g} ohm, {AC_TRACE_POINTS} bins, {source}")
+    result.update({f"cold_{key}": value for key, value in cold.items()})
+
+    for name, value in seconds.items():
+        print(f"* ngspice {name}: {value:.1f} s")
+    result.update({
+        "vin_min_v": min(row["vin_min_v"] for row in rows),
+        "vin_max_v": max(row["vin_max_v"] for row in rows),
+        "vout_min_v": min(row["vout_min_v"] for row in rows),
+        "vout_max_v": max(row["vout_max_v"] for row in rows),
+        "ngspice_total_s": sum(seconds.values()),
+    })
+    result.update(figures)
+    return result
+
+
+COMMANDS = {"efficiency": efficiency, "rectifier": rectifier, "sweep": sweep, "record": record, "record_ac": record_ac}
 
 
 def main(argv):
