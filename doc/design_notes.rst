@@ -206,3 +206,38 @@ Each note below is a failure that was met while the blocks were designed and joi
 3. **The model's regulator passed no ripple and met a load step without a dip.** It set VOUT on a first-order path and sourced whatever current the output needed, so model_sweep printed 0 mV of ripple. The pass current is now a transconductance of 2π·f_c·C_out with a leaky integral path, so the loop gain is the measured DC gain with one pole at the measured crossover, which is interpolated by pass current between the three loads of the block run. A supply path H0 + H∞·s/(s + ωh), fitted from an AC run from the pump rail, adds the pump rail's ripple. model_sweep at tt then gave 10.8 mV of ripple, and the rerun of the lowest-efficiency point on transistors at each corner gave 6.0, 9.3 and 6.1 mV against 5.6, 8.4 and 4.9 mV from the model.
 4. **The planted flying-capacitor fault first failed to build.** Drawn in the layout alone, the slip stopped ``make extract`` in LVS (the MIM area of the schematic against a tenth of it in the layout), and a fault whose build fails is not a catch. The slip is now made in both views, as a wrong unit size would be copied from one to the other, so LVS passes and only the pump's performance shows it.
 5. **Under that fault the pump fit stopped with an error at slow_cold and fast_hot.** The faulty pump's rail kept falling through the block run, the averages did not settle, and the bench ended without a figure, which is no catch either. A rail that keeps falling by steps that do not shrink is now taken at its floor, and a note is printed. model_sweep then gives a lowest output of 1.45, 1.48 and 1.40 V at tt, slow_cold and fast_hot, against 2.304 V for the row model_output_low. On the design the pump figures are unchanged.
+
+
+10 Pump well junctions and the on-time limit
+============================================
+
+1. **The pump's p-well to deep n-well junctions were in no netlist.** Stage 1's nfet p-wells sat on VBOOST over a deep n-well on VPUMP, which a cold start forward-biases while VPUMP is still low, and Magic extracts no well junction. Each deep n-well is now tied to its own p-well (stage 1 to VBOOST, stage 2 to the middle rail), so that junction carries no bias, and only the deep n-well to substrate junctions remain, reverse-biased, as estimated parasitics of the top level.
+2. **With the pump's pfet drain PNPs in the top level, the cold start failed at slow_cold.** While VBOOST is near 1.2 V the stage-1 pfets barely conduct, and their drain junctions to the well carried the middle rail's charge, so the estimated PNPs sent 8.9 nC to the substrate. The chain then read 40.47 µs of cold start and 84 mV of ripple at 0.60 V at slow_cold. A 5 V nfet diode from each flying node to its stage output, in a deep n-well of its own on its anode, now carries that charge. Clamping stage 1 alone moved the loss to stage 2 (1.7 nC, 37.2 µs), so both stages are clamped. The chain at slow_cold then gave 34.64 µs (``signoff sim``, bench chain, extracted pump).
+3. **The first on-time timer cut pulses at a cold start.** Its reset nfet at L 0.15 stalled with VDDH at 0.6 V at slow_cold, the timer ratcheted up from cycle to cycle, and cold-start pulses were cut to 2 ns with 13 missed cycles. The reset nfet is 4 µm at L 0.35, and the charging pfet is a long standard-threshold device, which stalls while VDDH is still VIN.
+4. **The timer first ended pulses near 100 ns,** inside a normal PH1, because its MOS capacitor is depleted at low voltage. The capacitor is larger and the resistor 400 kΩ.
+5. **Clearing the enable latch alone did not turn the switch off while PH1 stayed high,** because the shifter's pull-up on lsa is gated by PH1. A weak pfet gated by the latch lifts lsa. At 1 µm it doubled the leak that the shifter's pull-down must beat at a cold start, so the shortest cold-start pulse fell to 92.9 ns and the 0.55 V stretch start missed a cycle. It is now 0.42 µm wide at L 1 µm.
+6. **The held-input bench first read nonsense,** because a run from zero left VCASC low. The bench steps the input down from 0.60 V with VCASC preset.
+7. **After the input sag the output stayed 2 % high for more than 7 µs at slow_cold** before the pump clamps existed, as the LDO overshot on leaving dropout. The clock stop now starts 14 µs after the input is back. With the clamps the recovery reads 0.5 µs, which was not analysed further.
+
+11 Input rectifier
+==================
+
+1. **The active switch chattered at turn-on,** because the pin fell back to VIN as soon as the switch conducted. The comparator's turn-on is held 25 mV above VIN while the switch is off.
+2. **Fast gate edges retriggered the comparator** through the switch's gate-drain capacitance. The output stage is weak, with edges of about 2 µs.
+3. **The first switch latch settled at a mid-level of about 0.74 V** with its delay reset and a mutual interlock. It is a NAND latch, and the interlock was removed.
+4. **The comparator's second stage gave +2, +20 and −2.6 mV of offset across the corners.** The second stage is differential and compares the two first-stage outputs, which meet exactly when the pin equals VIN, and the input devices are larger.
+5. **A side could turn on while the opposite pin was high,** which shorted VIN through 0.1 to 0.3 A. A side may now set and hold only while the opposite pin is below about 0.37 V. The first inverter of that check tripped at 0.52 V and was resized.
+6. **A turn-off at reverse current threw the opposite pin up** and flipped the bridge into backward conduction. The delay before conduction may end was cut from 50 µs to 3 to 4 µs. A variant with a positive offset, one enable a half-cycle and arming on a seen forward current collapsed VIN at 100 Hz and was not kept.
+7. **The turn-off delay first held off for good,** with 16 % reverse charge at slow_cold. It was a stack of four long pfets, and the model charged their floating inner nodes to about 30 V. The delay is now charged through a resistor.
+8. **A ``.meas`` parameter line failed in the deck,** so the figures are computed in the control block.
+
+12 Rectifier model
+==================
+
+1. **The model's boost never ended a long pulse,** because its step counter saturated at two clock cycles. A pulse with VBOOST far below its level then drew input current for good and VIN collapsed in the AC cold start. The counter now runs to the pulse's full length.
+2. **The model's boost could not lift VBOOST from 0 V,** because its delivery was the pulse energy over VBOOST and the fixed loss exceeded the pulse energy. VBOOST has a 1 mV floor in that division, and the fixed loss scales with (VBOOST/VIN)² below VIN, which regulation never reaches.
+3. **The rectifier model opened at the first step of every conduction,** where the drop is still tiny while the coil current rises. The end of conduction is judged only while the current falls or runs backwards.
+4. **The turn-off fit broke in turn on three methods.** The steepest fall was not found at fast_hot, where the switch opens near zero current, and a departure from a straight line was thrown off by the path's curvature. The fit takes the last conducting sample before 1 µs without current.
+5. **The passive-path block run measured a false path,** because a source on the grounded pin drove reverse current from the start, which a floating coil does not. The run drives the pins through the coil.
+6. **The model missed the transistors' efficiency by 4.7 points with an instant stop.** On transistors the switch keeps conducting for about 30 µs after the stop and its current then collapses over about 20 µs. The model takes both times from the stop's block run, which brought it within 0.9 points at tt.
+7. **The transistor run on the coil took 154 s at tt** with an earlier cell that chattered at the stop. A relative tolerance of 2e-3 and a 5 µs maximum step cut it to 50 s for 0.1 points, and with the latched cell it takes 4 s.

@@ -9,7 +9,7 @@ Awalift design review
 1 Result
 ========
 
-The plan was reviewed against the specification before design work. Each finding below is a failing case that was worked through from the plan's numbers, with its severity, the change that answers it and the run that covers it. Rows named in the last column are project rows of the sign-off configuration (``signoff/awalift.toml``) unless they are rows of the specification. A second review of the plan added findings 13 to 15, and a review of the first landing, which also ran a clean clone's CI on a second machine, added findings 16 to 19.
+The plan was reviewed against the specification before design work. Each finding below is a failing case that was worked through from the plan's numbers, with its severity, the change that answers it and the run that covers it. Rows named in the last column are project rows of the sign-off configuration (``signoff/awalift.toml``) unless they are rows of the specification. A second review of the plan added findings 13 to 15, a review of the first landing, which also ran a clean clone's CI on a second machine, added findings 16 to 19, and a review of the drawn pump, the model and the datasheet added findings 20 to 25. Findings 26 to 30 are cases that the plan of the input rectifier did not hold, met while it was designed.
 
 The findings and their cover are listed in the following table.
 
@@ -117,3 +117,58 @@ The findings and their cover are listed in the following table.
      - not shown
      - No change. boost_dcm at tt with the rail held at 1.40 and 1.42 V gave −0.449 and −0.509 mA at switch turn-on (``signoff sim``, schematic), reversed like the two locked levels.
      - ``dcm_turn_on_current`` (1.30 and 1.50 V, every corner)
+   * - 20
+     - Stage 1's nfet p-wells sit on VBOOST over a deep n-well on VPUMP, so a cold start forward-biases that junction while VPUMP is low, and the pfet drains do the same against their wells at each plate edge. Neither junction is in the MOS models or the capacitance-only extraction, so the chain credits that charge to VPUMP.
+     - serious
+     - Each deep n-well of the pump is tied to its own p-well, so that junction carries no bias. A 5 V nfet diode from each flying node to its stage output, in a deep n-well of its own on its anode, carries the start-up charge that the pfet drains would. A substrate tap ring surrounds the pump's devices. The pfet drain PNPs and the deep n-well to substrate junctions are estimated parasitics of the top level, so the chain prints their charge.
+     - ``cold_start`` at slow_cold; ``substrate_nc`` and ``substrate_injected_nc`` of the chain at every corner; ``signoff/pump.toml`` (DRC, LVS, the planted layout fault)
+   * - 21
+     - The model and the stored-energy correction take the reservoir capacitances as constants (boost_cap 10.4 nF at every corner), while the MIM moves by about ±12 % between capacitor corners.
+     - minor
+     - The reservoirs are read at the corner from the netlist as simulated, by a 10 kHz AC run of the MIM and MOS capacitors on VBOOST, VPUMP and VOUT (10.97, 1.497 and 0.984 nF at tt, 11.27, 1.571 and 1.035 nF at slow_cold, 10.68, 1.427 and 0.935 nF at fast_hot). The model and the stored-energy correction of every power window take them from there.
+     - ``model_efficiency``, ``model_output_low``, ``model_output_high``; the measurement tests
+   * - 22
+     - The 30-sample no-load stress record ran at fast_hot, while the nominal worst stress is at slow_cold, on a latch stack node whose dips follow edge timing.
+     - minor
+     - FIX22
+     - ``make stress-mismatch``
+   * - 23
+     - ldo_ac and ldo_start at slow_cold feed 2.9 V through 1.7 kΩ, which leaves VPUMP near 2.45 V into 10 kΩ, with the pass device out of saturation, while the chain's VPUMP sits near 3.7 V.
+     - minor
+     - The LDO testbenches are fed from the pump's own open-circuit level (4.13 V) through its output resistance (1.3 kΩ), which puts VPUMP at 3.78 to 3.79 V into 10 kΩ at every corner. The old feed stays in ldo_ac as the printed dropout case.
+     - ``pm_10k``, ``pm_100k``, ``pm_divider``, ``ldo_start_peak``; the printed figure ``ldo_ac.pm_low_rail_deg``
+   * - 24
+     - The datasheet said that every testbench holding the pump simulates its extraction, but the crossing table ran on the schematic netlists.
+     - minor
+     - The datasheet names the configurations and records that simulate the extraction, and says that the crossing table used the pump's schematic.
+     - the datasheet, sections 4.1 and 4.2
+   * - 25
+     - With VBOOST regulated, an input that sags to 0.50 V (0.55 V at slow_cold) stops the duty shaper's level shifter, so PH1 stays high and the boost switch stays on. The input then carries 19 to 33 mA and VOUT falls to 1.1 V.
+     - serious
+     - An on-time timer in boost_switch starts with PH1, clears the enable latch 145 to 195 ns after PH1 rises whatever PH1 does, and is reset only when PH1 falls, so a clock that is frozen high, missing or too small for the shifter gives at most one pulse of one normal PH1 (up to 112 ns) plus the timer's spread. Its charging pfet stalls while VDDH is still VIN, so it never cuts a cold-start pulse.
+     - ``on_time_held_input``, ``on_time_input_current``, ``on_time_frozen_clock`` (input held from 0.30 to 0.75 V with VBOOST held, every corner); ``input_sag_recovery``, ``clock_stop_recovery`` (every corner)
+   * - 26
+     - A full gate-cross-coupled bridge, as the plan's passive path, conducts backwards at low frequency once the EMF falls below VIN, and in DC mode its upper pfets, gated by the grounded opposite pin, short VIN to the AC pins.
+     - serious
+     - The passive upper pfets are small and are opened by RUN once the supply selector hands VDDH to VBOOST, so they carry only the cold start. The active path's comparators end conduction at zero current.
+     - ``rectifier_reverse_mismatch``; the DC-mode rows of the specification with the rectifier in the netlist (``output_0v60``, ``cold_start``, ``no_load_power``)
+   * - 27
+     - VREF is a gate-load-only input, and a divider of VIN alone cannot reach 1.20 V, so the plan's over-voltage comparator on a VIN divider against VREF cannot trip at 0.75 V.
+     - serious
+     - The comparator takes a res_high_po divider from VOUT to VIN, whose tap is VIN + 0.294·(VOUT − VIN), against VREF, so it trips at VIN = 0.70 V with VOUT regulated. While VOUT is low at a start-up the threshold lies far above the range, so the stop cannot block a start.
+     - ``rectifier_vin_high_no_load`` and ``rectifier_vin_high_no_load_1khz`` (E 1.2 V, no-load draw, every corner)
+   * - 28
+     - With an ideal rectifier, E 0.9 V and the full-load draw settle VIN near 0.77 V, above the range, so the over-voltage stop acts at full load as well as at light load.
+     - minor
+     - The stop trips at 0.70 V and releases near 0.68 V, and its turn-off is slow, so the coil current falls without kicking the pin.
+     - ``rectifier_vin_high_full_load`` and ``rectifier_vin_high_full_load_1khz`` (every corner)
+   * - 29
+     - A comparator that ends conduction at a positive current leaves the coil's 0.5 mH current with no path, so the pin is kicked up until a device conducts, which overstresses the 1.8 V devices on it.
+     - serious
+     - Conduction ends at zero current, and the gate turns off over microseconds while the stop acts.
+     - ``rectifier_stress`` (E 1.2 V with the stop acting, every corner)
+   * - 30
+     - A comparator offset of a few millivolts on a path of about 1 Ω lets milliamperes flow back at each crossing, near the 2 % limit at 100 Hz.
+     - minor
+     - The pin comparators are common-gate pairs of 20 µm² devices whose second stage adds no trip offset, with a systematic offset of −1.1 to −1.5 mV over the corners.
+     - ``rectifier_reverse_mismatch`` (30 samples at tt)
