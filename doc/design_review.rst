@@ -130,7 +130,7 @@ The findings and their cover are listed in the following table.
    * - 22
      - The 30-sample no-load stress record ran at fast_hot, while the nominal worst stress is at slow_cold, on a latch stack node whose dips follow edge timing.
      - minor
-     - FIX22
+     - The record runs 30 samples at each of slow_cold and fast_hot and judges each corner on its own line. It was not rerun in this revision, because a no-load run with the input rectifier in the netlist takes about 400 s on the machine used and the 60 runs did not fit beside the sign-off. The fast_hot record of the earlier revision stands, and the item stays in the pending list.
      - ``make stress-mismatch``
    * - 23
      - ldo_ac and ldo_start at slow_cold feed 2.9 V through 1.7 kΩ, which leaves VPUMP near 2.45 V into 10 kΩ, with the pass device out of saturation, while the chain's VPUMP sits near 3.7 V.
