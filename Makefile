@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := $(wildcard cells/*.sp)
 
-.PHONY: all check test signoff saves cputime pending drawable plots datasheet ldo-noise crossings stress-mismatch model-records layout extract layout_png clean $(BENCHES)
+.PHONY: all check test signoff saves cputime pending drawable plots datasheet ldo-noise crossings stress-mismatch model-records rectifier-curves layout extract layout_png clean $(BENCHES)
 
 all: check
 
@@ -167,6 +167,23 @@ model-records: extract
 	$(SIGNOFF) run $(MODEL_RECORDS) -j 3 --out build/model_records || status=1; \
 	$(PYTHON) -m awalift.model_records build/model_records doc/model || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Rectifier curves
+# ---------------------------------------------------------------------------
+# Outside CI: the rectifier at 100 Hz with the full-load draw, over the EMF
+# amplitude at every corner, and its waveform at tt, on the schematic.
+
+RECTIFIER_EMF := 0.9,1.0,1.1,1.2
+
+rectifier-curves:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/awalift.toml rectifier_ac --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
+	    --at freq=100 --at pload=1.59e-3 --at cycles=4 --at counted=2 --at emf=$(RECTIFIER_EMF) \
+	    --out build/rectifier_curves > build/rectifier_curves.log 2>&1 || { tail -n 20 build/rectifier_curves.log; exit 1; }
+	$(PYTHON) -m awalift.rectifier_sweep build/rectifier_curves.log doc/rectifier_efficiency.csv doc/rectifier_efficiency.png
+	$(PYTHON) -m awalift.plots rectifier build/rectifier_curves/spec/rectifier_ac/tt_counted_2_cycles_4_emf_0.9_freq_100_pload_0.00159 \
+	    doc/rectifier_tt.png
 
 # ---------------------------------------------------------------------------
 # Plots for the documents

@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 """python3 -m awalift.plots KIND RUN_FOLDER OUT.png [SOURCE]
 
-KIND is chain, cold_start, input_step, loop_gain or noise. SOURCE names the
+KIND is chain, cold_start, input_step, loop_gain, noise or rectifier. SOURCE names the
 netlist in the title (default: the pump extracted from its layout).
 """
 
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -145,7 +146,26 @@ def noise(folder, out, source=SCHEMATIC):
     _finish(figure, f"LDO output noise at 10 kΩ, {_corner(folder)}, {source}, estimate from .noise", out)
 
 
-KINDS = {"chain": chain, "cold_start": cold_start, "input_step": input_step, "loop_gain": loop_gain, "noise": noise}
+def rectifier(folder, out, source=SCHEMATIC):
+    plot = raw.last(pathlib.Path(folder) / "rectifier_ac.raw")
+    milli = plot.time * 1e3
+    figure, (rail, coil) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True)
+    rail.plot(milli, plot["vin"], linewidth=0.9, label="VIN")
+    rail.axhline(0.60, color="0.5", linewidth=0.6, linestyle="--")
+    rail.axhline(0.75, color="0.5", linewidth=0.6, linestyle="--")
+    rail.set_ylabel("VIN (V)")
+    rail.grid(alpha=0.3)
+    coil.plot(milli, plot["ac1"] - plot["ac2"], linewidth=0.8, label="AC1 − AC2 (V)")
+    coil.plot(milli, 10 * plot["i(v.xcoil.vmeas)"], linewidth=0.8, label="coil current (×10 A)")
+    coil.set_xlabel("time (ms)")
+    coil.legend(loc="upper right", fontsize=8)
+    coil.grid(alpha=0.3)
+    corner = re.sub(r"_(counted|cycles|emf|freq|pload)_.*$", "", _corner(folder))
+    _finish(figure, f"Input rectifier over AC cycles, {corner}, {source} (dashed: VIN range)", out)
+
+
+KINDS = {"chain": chain, "cold_start": cold_start, "input_step": input_step, "loop_gain": loop_gain, "noise": noise,
+         "rectifier": rectifier}
 
 
 def main(argv):
