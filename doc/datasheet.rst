@@ -27,6 +27,7 @@ The blocks are connected as shown below.
    CLK ── duty_shaper ── nonoverlap ── PH1, PH2 ── boost_switch, rectifier, pump plate drivers  │
    VREF ── skip_comparator (VBOOST divider) ── SKIP ── boost_switch        ldo_divider ◄────────┘
    VREF ── bias ── comparator, zero-current detector and OTA currents;  VREF ── ldo
+   AC1, AC2 ── input_rectifier (passive bridge, active switches, over-voltage stop) ── VIN
 
 The design has no synthesised logic. Its logic (the duty shaper, the non-overlap generator, the skip latch and the rectifier interlock) is built of transistors inside the analog blocks, and is judged by the rows of section 4 at every corner. No OpenROAD flow and no logic fault therefore apply.
 
@@ -75,7 +76,31 @@ The macro has eight ports, listed in the following table. VBOOST, VDDH, VCASC an
 3 Application circuit
 =====================
 
-The macro needs an inductor between VIN and LX and nothing else on the board. The output capacitor (1 nF, MIM over thick-oxide MOS) is on chip, and no capacitor is placed on VOUT in any testbench. The testbenches drive the macro with the sources in the following table, which are the conditions of every figure in this datasheet.
+The macro works in one of two modes, set by the board. In DC mode a harvester cell drives VIN and AC1 and AC2 are tied to GND. In AC mode an electromagnetic harvester's coil is connected between AC1 and AC2, the input rectifier charges VIN, and a storage capacitor holds VIN. The parts of each mode are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Part
+     - DC mode
+     - AC mode
+   * - Source
+     - Harvester cell on VIN, 0.60 to 0.75 V
+     - Coil between AC1 and AC2, EMF 0.9 to 1.2 V peak at 100 Hz to 1 kHz behind 10 Ω and 0.5 mH
+   * - AC1, AC2
+     - Tied to GND
+     - Coil
+   * - Capacitors on VIN
+     - 1 µF board capacitor
+     - 1 µF board capacitor and a 220 µF storage capacitor
+   * - Inductor (VIN to LX)
+     - 4.7 µH, Q of 30
+     - 4.7 µH, Q of 30
+
+Every row of the specification is judged in DC mode with the rectifier in the netlist. The rectifier's own rows run it in AC mode over whole cycles with the macro's measured input draw as its load (section 4.5).
+
+In both modes the macro needs an inductor between VIN and LX and nothing else on the board apart from the parts of the table above. The output capacitor (1 nF, MIM over thick-oxide MOS) is on chip, and no capacitor is placed on VOUT in any testbench. The testbenches drive the macro with the sources in the following table, which are the conditions of every figure in this datasheet.
 
 .. list-table::
    :header-rows: 1

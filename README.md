@@ -15,7 +15,10 @@ The design has no synthesised logic. Its logic (the duty shaper, the non-overlap
   CLK ── duty_shaper ── nonoverlap ── PH1, PH2 ── boost_switch, rectifier, pump plate drivers  │
   VREF ── skip_comparator (VBOOST divider) ── SKIP ── boost_switch        ldo_divider ◄────────┘
   VREF ── bias ── comparator, zero-current detector and OTA currents;  VREF ── ldo
+  AC1, AC2 ── input_rectifier (passive bridge, active switches, over-voltage stop) ── VIN
 ```
+
+The macro also takes an AC harvester directly. In AC mode an electromagnetic harvester's coil (EMF 0.9 to 1.2 V peak at 100 Hz to 1 kHz behind 10 Ω and 0.5 mH) sits between AC1 and AC2, and an off-chip 220 µF storage capacitor holds VIN beside the 1 µF board capacitor. The input rectifier starts VIN from zero on a passive cross-coupled bridge, switches to comparator-driven active switches once VDDH has moved to VBOOST, and stops the active path while VIN is above 0.70 V, so that a strong harvester at light load keeps VIN in range. In DC mode a harvester cell drives VIN and AC1 and AC2 are tied to GND.
 
 ## Ports
 
