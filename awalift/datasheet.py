@@ -19,7 +19,7 @@ PENDING = "signoff/pending"
 NAME = "awalift"
 TYPICAL = "tt"
 
-MODEL_BENCHES = ("model", "model_sweep")
+MODEL_BENCHES = ("model", "model_sweep", "model_rectifier")
 EXTRACTED = re.compile(r"^\* (\w+), extracted", re.MULTILINE)
 SAMPLE = re.compile(r"^sample (\d+)$")
 
