@@ -42,7 +42,7 @@ xpen2   pas2   RUN    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad
 xbiasr  VDDH   biasr  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 0.5 MOhm
 xbiasr2 biasr  nbias  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 1 MOhm in all, 0.6 to 1 uA
 xbiasn  nbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ same size as the sinks
-xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ feeds the pfet mirror
+xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ a quarter, 0.15 to 0.25 uA for the pfet mirror
 xbiasp  pbias  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ second-stage loads
 
 * ---------------------------------------------------------------------------
@@ -112,7 +112,7 @@ xovb    ovtap  VIN    GND           sky130_fd_pr__res_high_po   w=0.35 l=500    
 * comparator on VOUT
 xovbr   VOUT   ovbn   GND           sky130_fd_pr__res_high_po   w=0.35 l=1500                                               $ 1.5 MOhm, 1 uA
 xovbd   ovbn   ovbn   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ tail mirror
-xovtl   ovtail ovbn   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA tail
+xovtl   ovtail ovbn   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4    ad=0.145 as=0.145 pd=1.58  ps=1.58           $ 0.25 uA tail
 xovin   ovout  ovtap  ovtail GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, tap side
 xovrf   ovmir  VREF   ovtail GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58          $ pair, reference side
 xovmd   ovmir  ovmir  VOUT   VOUT   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ mirror
@@ -120,7 +120,7 @@ xovmo   ovout  ovmir  VOUT   VOUT   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2    ad
 
 * shift down to VDDH
 xovsn   stop   ovout  GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pulls stop low while VIN is in range
-xovsp   stop   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA pull-up
+xovsp   stop   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 0.25 uA pull-up
 xstpp   stopb  stop   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 
@@ -154,19 +154,19 @@ xrst1nb rstx1   arm1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 a
 xkp1a   keep1   rstb1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp1b   keep1   low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp1c   keep1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
-xkn1a   keep1   rstb1  kx1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
-xkn1b   kx1a    low1   kx1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1b   keep1   low1   kx1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1a   kx1a    rstb1  kx1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn1c   kx1b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xki1p   rb1     keep1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xki1n   rb1     keep1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xqa1p   q1      sb1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xqb1p   q1      onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xqa1n   q1      sb1    qx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xqb1n   qx1     onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqb1n   q1      onb1   qx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqa1n   qx1     sb1    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set input next to ground
 xna1p   onb1    rb1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xnb1p   onb1    q1     VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xna1n   onb1    rb1    nx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xnb1n   nx1     q1     GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xnb1n   onb1    q1     nx1    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xna1n   nx1     rb1    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset input next to ground
 xon1p   on1    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
 xon1n   on1    onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
 xdl1p   dl1a    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ delay charge switch
@@ -191,19 +191,19 @@ xrst2nb rstx2   arm2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 a
 xkp2a   keep2   rstb2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp2b   keep2   low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp2c   keep2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
-xkn2a   keep2   rstb2  kx2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
-xkn2b   kx2a    low2   kx2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2b   keep2   low2   kx2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2a   kx2a    rstb2  kx2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn2c   kx2b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xki2p   rb2     keep2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xki2n   rb2     keep2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xqa2p   q2      sb2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xqb2p   q2      onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xqa2n   q2      sb2    qx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xqb2n   qx2     onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqb2n   q2      onb2   qx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xqa2n   qx2     sb2    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set input next to ground
 xna2p   onb2    rb2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
 xnb2p   onb2    q2     VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xna2n   onb2    rb2    nx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
-xnb2n   nx2     q2     GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xnb2n   onb2    q2     nx2    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
+xna2n   nx2     rb2    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset input next to ground
 xon2p   on2    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ drives the output stage
 xon2n   on2    onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
 xdl2p   dl2a    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ delay charge switch
@@ -219,11 +219,13 @@ xar2bn  arm2   arb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 xgt1p   gate1  on1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ about 60 uA, a 2 us edge on 100 pF
 xgt1na  gate1  on1    gate1x GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ series pair, about 60 uA
 xgt1nb  gate1x stopb  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ series pair, opened by the stop
-xgt1w   gate1  GND    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ slow turn-off while stopped
+xgt1r   gate1x GND    GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the stack's inner node while stopped
+xgt1s   gate1  stopb  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ turn-off while stopped, holds the gate at VDDH
 
 xgt2p   gate2  on2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ about 60 uA, a 2 us edge on 100 pF
 xgt2na  gate2  on2    gate2x GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ series pair, about 60 uA
 xgt2nb  gate2x stopb  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ series pair, opened by the stop
-xgt2w   gate2  GND    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ slow turn-off while stopped
+xgt2r   gate2x GND    GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the stack's inner node while stopped
+xgt2s   gate2  stopb  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ turn-off while stopped, holds the gate at VDDH
 
 .ends input_rectifier
