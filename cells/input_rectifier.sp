@@ -42,7 +42,7 @@ xpen2   pas2   RUN    VIN    well2  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad
 xbiasr  VDDH   biasr  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 0.5 MOhm
 xbiasr2 biasr  nbias  GND           sky130_fd_pr__res_high_po   w=0.35 l=500                                                $ 1 MOhm in all, 0.6 to 1 uA
 xbiasn  nbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ same size as the sinks
-xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ a quarter, 0.15 to 0.25 uA for the pfet mirror
+xbiasm  pbias  nbias  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58           $ feeds the pfet mirror
 xbiasp  pbias  pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ second-stage loads
 
 * ---------------------------------------------------------------------------
@@ -120,7 +120,7 @@ xovmo   ovout  ovmir  VOUT   VOUT   sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2    ad
 
 * shift down to VDDH
 xovsn   stop   ovout  GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58           $ pulls stop low while VIN is in range
-xovsp   stop   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 0.25 uA pull-up
+xovsp   stop   pbias  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA pull-up
 xstpp   stopb  stop   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 
@@ -129,17 +129,22 @@ xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 * ---------------------------------------------------------------------------
 * The output stage is kept weak for edges of about 2 us. Faster edges couple through the switch's gate-drain capacitance
 * into the pin, which rings with the coil and retriggers the comparator.
-* While stopped the pull-down is opened and a weak pull-up turns the switch
-* off over tens of microseconds, so the coil current falls slowly and never
-* kicks the pin.
+* While stopped the pull-down is opened and a second pull-up turns the switch
+* off and holds its gate at VDDH. A weak pull-up let the well drag the gate
+* far above VDDH as the pin kicked. Held at VDDH, the switch conducts from the
+* kicked pin back into VIN a threshold above VDDH until the coil current has
+* gone.
 
 * on latch
 * A NAND latch set by lead and low and reset by lag once armed, by the
 * opposite pin rising or by RUN. The comparator may end conduction only once
 * armed, about 3 us after the turn-on, while the gate edge still pulls the
 * pin about VIN through the switch's gate-drain capacitance. The delay is
-* charged through a resistor. A stack of long pfets leaves its inner nodes
-* floating while off, and the model charges them far above the rails.
+* charged and cleared through a resistor, so a reset outlasts the latch's
+* flip. Cleared at once, it let the reset end with the latch still
+* balanced, where it stayed for milliseconds. A stack of long pfets leaves its inner nodes
+* floating while off, and the model charges them far above the rails. For
+* the same reason each NAND has the input that rests high next to ground.
 
 xlda1p2 sb1     lead1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
 xlow1p2 sb1     low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ set nand
@@ -151,11 +156,13 @@ xrst1pa rstb1   lag1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 a
 xrst1pb rstb1   arm1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst1na rstb1   lag1   rstx1  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst1nb rstx1   arm1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst1r  rstb1   rstx1  GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
 xkp1a   keep1   rstb1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp1b   keep1   low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp1c   keep1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn1b   keep1   low1   kx1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn1a   kx1a    rstb1  kx1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1r   keep1   kx1a   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
 xkn1c   kx1b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xki1p   rb1     keep1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xki1n   rb1     keep1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
@@ -171,7 +178,7 @@ xon1p   on1    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad
 xon1n   on1    onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
 xdl1p   dl1a    onb1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ delay charge switch
 xdl1r   dl1a    dly1   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm on 3.4 pF, about 3 us
-xdl1n   dly1   onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
+xdl1n   dl1a    onb1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ discharges through the resistor too
 xdl1c   GND    dly1   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4    $ 3.4 pF
 xar1ap  arb1   dly1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar1an  arb1   dly1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
@@ -188,11 +195,13 @@ xrst2pa rstb2   lag2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 a
 xrst2pb rstb2   arm2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst2na rstb2   lag2   rstx2  GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
 xrst2nb rstx2   arm2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ nand of lag and armed
+xrst2r  rstb2   rstx2  GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
 xkp2a   keep2   rstb2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp2b   keep2   low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkp2c   keep2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn2b   keep2   low2   kx2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn2a   kx2a    rstb2  kx2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2r   keep2   kx2a   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
 xkn2c   kx2b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xki2p   rb2     keep2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xki2n   rb2     keep2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
@@ -208,7 +217,7 @@ xon2p   on2    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad
 xon2n   on2    onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ drives the output stage
 xdl2p   dl2a    onb2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ delay charge switch
 xdl2r   dl2a    dly2   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm on 3.4 pF, about 3 us
-xdl2n   dly2   onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ fast reset
+xdl2n   dl2a    onb2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ discharges through the resistor too
 xdl2c   GND    dly2   GND    GND    sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4    $ 3.4 pF
 xar2ap  arb2   dly2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
 xar2an  arb2   dly2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
@@ -220,12 +229,12 @@ xgt1p   gate1  on1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad
 xgt1na  gate1  on1    gate1x GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ series pair, about 60 uA
 xgt1nb  gate1x stopb  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ series pair, opened by the stop
 xgt1r   gate1x GND    GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the stack's inner node while stopped
-xgt1s   gate1  stopb  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ turn-off while stopped, holds the gate at VDDH
+xgt1s   gate1  stopb  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58          $ turn-off while stopped, holds the gate near VDDH against the kick
 
 xgt2p   gate2  on2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ about 60 uA, a 2 us edge on 100 pF
 xgt2na  gate2  on2    gate2x GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58           $ series pair, about 60 uA
 xgt2nb  gate2x stopb  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ series pair, opened by the stop
 xgt2r   gate2x GND    GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the stack's inner node while stopped
-xgt2s   gate2  stopb  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58           $ turn-off while stopped, holds the gate at VDDH
+xgt2s   gate2  stopb  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58          $ turn-off while stopped, holds the gate near VDDH against the kick
 
 .ends input_rectifier
