@@ -33,7 +33,7 @@ xshaper  clk vin vddh clkh 0                       duty_shaper
 xphases  clkh vddh ph1 ph2 0                       nonoverlap
 xbias    vref vddh vpump icmp izcd iota 0          bias
 xcmp     vboost vref vddh ph2 run icmp cmpout 0    skip_comparator
-xswitch  lx vcasc vdrv ph1 skip done pulse 0       boost_switch
+xswitch  lx vcasc vdrv ph1 skip 0 done pulse 0     boost_switch
 xrect    lx vin vrect vddh pulse run izcd done 0   rectifier
 xboost   vboost 0                                  boost_cap
 cw_lx    lx     0      2p

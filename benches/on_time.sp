@@ -32,7 +32,7 @@ xcascode vin clk vcasc 0                           cascode_bias
 xshaper  clk vin vddh clkh 0                       duty_shaper
 xphases  clkh vddh ph1 ph2 0                       nonoverlap
 xbias    vref vddh vpump icmp izcd iota 0          bias
-xswitch  lx vcasc vddh ph1 0 done pulse 0          boost_switch
+xswitch  lx vcasc vddh ph1 0 0 done pulse 0        boost_switch
 xrect    lx vin vboost vddh pulse run izcd done 0  rectifier
 xboost   vboost 0                                  boost_cap
 cw_lx    lx     0      2p

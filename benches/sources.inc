@@ -33,8 +33,9 @@ rref    src    vref   10k
 
 * electromagnetic harvester coil between ac1 and ac2
 * The EMF starts at zero and rises, so ac1 leads in the first half-cycle.
-.subckt coil ac1 ac2 params: emf=0.9 freq=100
-vemf    emf    ac2    sin(0 {emf} {freq})
+* A phase in degrees starts it later in the cycle.
+.subckt coil ac1 ac2 params: emf=0.9 freq=100 phase=0
+vemf    emf    ac2    sin(0 {emf} {freq} 0 0 {phase})
 rcoil   emf    lc     10
 lcoil   lc     end    0.5m
 vmeas   end    ac1    0

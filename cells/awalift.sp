@@ -13,7 +13,8 @@ xphases   CLKH VDDH   PH1  PH2  GND                       nonoverlap
 
 * boost
 xskip     VBOOST VREF VDDH PH2 RUN ICMP SKIP GND          skip_comparator
-xswitch   LX   VCASC  VDDH PH1 SKIP DONE PULSE GND        boost_switch
+xhold     VIN  VDDH   HOLD GND                            input_hold
+xswitch   LX   VCASC  VDDH PH1 SKIP HOLD DONE PULSE GND   boost_switch
 xrect     LX   VIN    VBOOST VDDH PULSE RUN IZCD DONE GND rectifier
 xboostcap VBOOST GND                                      boost_cap
 
@@ -39,6 +40,7 @@ cw_ph2    PH2    GND 150f
 cw_clkh   CLKH   GND 50f
 cw_vcasc  VCASC  GND 50f
 cw_skip   SKIP   GND 30f
+cw_hold   HOLD   GND 30f
 cw_done   DONE   GND 30f
 cw_pulse  PULSE  GND 30f
 cw_run    RUN    GND 50f

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * boost_switch.sp   Cascoded boost switch with sampled enable
 * ---------------------------------------------------------------------------
-.subckt boost_switch LX VCASC VDDH PH1 SKIP DONE PULSE GND
+.subckt boost_switch LX VCASC VDDH PH1 SKIP HOLD DONE PULSE GND
 
 * ---------------------------------------------------------------------------
 * Enable, sampled at the rise of PH1
@@ -11,9 +11,11 @@
 xdonp  doneb DONE VDDH VDDH  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about the L 0.35 nfet's current below threshold
 xdonn  doneb DONE GND  GND   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 
-* enable = not SKIP and DONE
-xenp1  enx   SKIP  VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the inverter pfet
-xenp2  en    doneb enx  VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the inverter pfet
+* enable = not SKIP, not HOLD and DONE
+xenp0  enh   HOLD  VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ stack of three, as strong as the pair of 3 um it replaced
+xenp1  enx   SKIP  enh  VDDH sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ stack of three, as strong as the pair of 3 um it replaced
+xenp2  en    doneb enx  VDDH sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ stack of three, as strong as the pair of 3 um it replaced
+xenn0  en    HOLD  GND  GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 xenn1  en    SKIP  GND  GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 xenn2  en    doneb GND  GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.35, an L 0.15 nfet stalls below threshold at 0.55 V
 
