@@ -24,7 +24,7 @@ vac2       ac2   0    0
 xdut       vin lx clk vref vout 0 ac1 ac2 awalift
 rload      vout  0    10k
 
-.save v(vin) i(v.xharvester.vmeas) i(vac1) i(vac2) v(vout) v(xdut.vboost) v(xdut.vddh) v(xdut.run) v(xdut.xswitch.gate)
+.save v(vin) i(v.xharvester.vmeas) i(vac1) i(vac2) v(xdut.hold) v(vout) v(xdut.vboost) v(xdut.vddh) v(xdut.run) v(xdut.xswitch.gate)
 
 * The first 8 us hold the charging of the macro's decoupling and gates, so
 * the average is taken over the next 8 us.

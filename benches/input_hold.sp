@@ -2,17 +2,16 @@
 * ---------------------------------------------------------------------------
 * input_hold.sp   Release and hold thresholds of the input hold
 * ---------------------------------------------------------------------------
-* VDDH is VIN, as before the handover
 
 * input ramps from zero to 0.75 V and back over 200 us, through 0.5 Ohm
 vsrc    src    0      pwl(0 0 100u 0.75 200u 0)
 rsrc    src    vin    0.5
 cin     vin    0      1u
-xdut    vin vin hold 0 input_hold
+xdut    vin hold 0 input_hold
 * the enable gates of the boost switch
 chold   hold   0      10f
 
-* HOLD against half of VDDH, which is VIN here
+* HOLD against half of VIN
 bside   side   0      v = v(hold) - 0.5 * v(vin)
 
 .save v(vin) v(hold) v(side) v(xdut.det) v(xdut.ready)
