@@ -27,8 +27,10 @@ xdut       vin lx clk vref vout 0 ac1 ac2 awalift
 rload      vout  0     10k
 
 * measurement window, read back by the control block
+* It ends 0.1 us short of the run, so that the last time point, which can
+* fall a rounding short of the end, still lies beyond it.
 vbegin     tbegin 0    {begin}
-vend       tend   0    {span}
+vend       tend   0    {span - 0.1u}
 
 * powers
 * The VIN port feeds the storage and the inductor, so the macro's own users
@@ -71,7 +73,10 @@ meas tran vpump_a find v(xdut.vpump) at=$&begin
 meas tran vpump_b find v(xdut.vpump) at=$&end
 meas tran vout_a find v(vout) at=$&begin
 meas tran vout_b find v(vout) at=$&end
-* stored energy of the macro's reservoirs, nominal capacitances
+* efficiencies
+* The storage keeps what the coil gives beyond the macro's draw, so the
+* energy into it is taken out of the EMF's, as is the change of the
+* macro's reservoirs at nominal capacitance. The coil's own 10 Ohm stays in.
 let e_reservoirs = 0.5 * (10.4n * (vboost_b^2 - vboost_a^2) + 1.5n * (vpump_b^2 - vpump_a^2) + 1n * (vout_b^2 - vout_a^2))
 let efficiency_emf_pct = 100 * e_load / (e_emf - e_store - e_reservoirs)
 let efficiency_rectifier_pct = 100 * e_port / e_pins

@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include sources.inc
 
-.param vref=1.2 emf=0.9 freq=100 cycles=60 release=0.569 hold=0.531 prun=2.28m
+.param vref=1.2 emf=0.9 freq=100 cycles=60 release=0.569 hold=0.531 prun=2.28m held=52.3u
 
 * macro input draw
 * Held, the macro draws what the input_draw bench measured at slow_cold with
@@ -13,7 +13,7 @@
 * from the macro before the hold was added, whose switch did not run there
 * either. Once released the macro draws what it drew at 0.55 V without the
 * hold, 2.28 mW while starting into 10 kOhm, taken as a constant power.
-bload   vin    0      i = v(run) > 0.5 ? {prun} / max(v(vin), 0.3) : pwl(v(vin), 0, 0, 0.3, 2.2u, 0.4, 10.6u, 0.5, 39.8u, 0.55, 52.3u, 2, 52.3u)
+bload   vin    0      i = v(run) > 0.5 ? {prun} / max(v(vin), 0.3) : pwl(v(vin), 0, 0, 0.3, 2.2u, 0.4, 10.6u, 0.5, 39.8u, 0.55, {held}, 2, {held})
 
 * rest of the macro
 * The hold releases at the levels the input_hold bench measured at
