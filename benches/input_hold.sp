@@ -7,7 +7,8 @@
 vsrc    src    0      pwl(0 0 100u 0.75 200u 0)
 rsrc    src    vin    0.5
 cin     vin    0      1u
-xdut    vin hold 0 input_hold
+* RUN is low before the handover
+xdut    vin 0 hold 0 input_hold
 * the enable gates of the boost switch
 chold   hold   0      10f
 

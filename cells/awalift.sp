@@ -13,7 +13,7 @@ xphases   CLKH VDDH   PH1  PH2  GND                       nonoverlap
 
 * boost
 xskip     VBOOST VREF VDDH PH2 RUN ICMP SKIP GND          skip_comparator
-xhold     VIN  HOLD   GND                                 input_hold
+xhold     VIN  RUN    HOLD GND                            input_hold
 xswitch   LX   VCASC  VDDH PH1 SKIP HOLD DONE PULSE GND   boost_switch
 xrect     LX   VIN    VBOOST VDDH PULSE RUN IZCD DONE GND rectifier
 xboostcap VBOOST GND                                      boost_cap
