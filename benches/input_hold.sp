@@ -9,8 +9,8 @@ rsrc    src    vin    0.5
 cin     vin    0      1u
 * RUN is low before the handover
 xdut    vin 0 hold 0 input_hold
-* the enable gates of the boost switch
-chold   hold   0      10f
+* wire and the enable gates of the boost switch
+chold   hold   0      40f
 
 * HOLD against half of VIN
 bside   side   0      v = v(hold) - 0.5 * v(vin)

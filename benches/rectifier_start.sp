@@ -13,6 +13,8 @@
 * from the macro before the hold was added, whose switch did not run there
 * either. Once released the macro draws what it drew at 0.55 V without the
 * hold, 2.28 mW while starting into 10 kOhm, taken as a constant power.
+* Without the hold (held=4.16m, release=1.9) the passive path stalls VIN at
+* 0.51 V at slow_cold, where the macro starts and draws milliamperes.
 bload   vin    0      i = v(run) > 0.5 ? {prun} / max(v(vin), 0.3) : pwl(v(vin), 0, 0, 0.3, 2.2u, 0.4, 10.6u, 0.5, 39.8u, 0.55, {held}, 2, {held})
 
 * rest of the macro
