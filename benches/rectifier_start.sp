@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include sources.inc
 
-.param vref=1.2 emf=0.9 freq=100 cycles=60 release=0.569 hold=0.531 prun=2.28m held=52.3u
+.param vref=1.2 emf=0.9 freq=100 cycles=60 release=0.571 hold=0.530 prun=2.28m held=52.3u
 
 * macro input draw
 * Held, the macro draws what the input_draw bench measured at slow_cold with
