@@ -95,6 +95,16 @@ xolw1n  low1    AC2    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  a
 xolw2p  low2    AC1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ weak, trips near 0.37 V at every corner
 xolw2n  low2    AC1    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58          $ strong
 
+* own pin high
+* A latch that a glitch sets at the handover while its pin is held at ground,
+* as in DC mode, would turn the switch on from VIN into the grounded pin once
+* the stop lets go. Each latch is therefore held reset while its own pin is
+* below about 0.37 V, which a conducting pin never is.
+xhi1p   high1   low2   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xhi1n   high1   low2   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xhi2p   high2   low1   VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+xhi2n   high2   low1   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ small logic
+
 * ---------------------------------------------------------------------------
 * Over-voltage stop
 * ---------------------------------------------------------------------------
@@ -137,7 +147,7 @@ xstpn   stopb  stop   GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad
 
 * on latch
 * A NAND latch set by lead and low and reset by lag once armed, by the
-* opposite pin rising or by RUN. The comparator may end conduction only once
+* opposite pin rising, by its own pin low or by RUN. The comparator may end conduction only once
 * armed, about 3 us after the turn-on, while the gate edge still pulls the
 * pin about VIN through the switch's gate-drain capacitance. The delay is
 * charged and cleared through a resistor, so a reset outlasts the latch's
@@ -163,7 +173,10 @@ xkp1c   keep1   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 a
 xkn1b   keep1   low1   kx1a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn1a   kx1a    rstb1  kx1b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn1r   keep1   kx1a   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
-xkn1c   kx1b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1c   kx1b    RUN    kx1c   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn1d   kx1c    high1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand, own pin high
+xkn1s   kx1b    kx1c   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
+xkp1d   keep1   high1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand, own pin high
 xki1p   rb1     keep1  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xki1n   rb1     keep1  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xqa1p   q1      sb1    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand
@@ -202,7 +215,10 @@ xkp2c   keep2   RUN    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 a
 xkn2b   keep2   low2   kx2a   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn2a   kx2a    rstb2  kx2b   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
 xkn2r   keep2   kx2a   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
-xkn2c   kx2b    RUN    GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2c   kx2b    RUN    kx2c   GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand
+xkn2d   kx2c    high2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand, own pin high
+xkn2s   kx2b    kx2c   GND           sky130_fd_pr__res_high_po   w=0.35 l=1000                                               $ 1 MOhm, a DC path for the inner node, idle in DC mode
+xkp2d   keep2   high2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ keep nand, own pin high
 xki2p   rb2     keep2  VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xki2n   rb2     keep2  GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ reset, active low
 xqa2p   q2      sb2    VDDH   VDDH   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ latch nand

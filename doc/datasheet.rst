@@ -323,6 +323,51 @@ The model also runs load steps of 1 ms each at 0.60 V, from 10 kΩ to 100 kΩ, t
 
    Load steps at 0.60 V input, 1 ms each (model). From ``make model-records``.
 
+4.5 Input rectifier
+-------------------
+
+The input rectifier (cell input_rectifier) charges VIN from the coil in AC mode. Two cross-coupled lvt nfets of 20 mm each form the lower half of the bridge, and each pin has an upper lvt pfet switch of 25 mm to VIN in a well that a selector ties to the higher of the pin and VIN, so that no p+ forward-biases its well. Before RUN, which the supply selector raises once VDDH has moved to VBOOST, small cross-coupled pfets carry the cold start. After RUN each upper switch is driven by a common-gate comparator on its pin and VIN, whose state is held in a latch that sets once the pin leads VIN by about 25 mV and resets once the current has fallen to zero. A latch is also held reset while the opposite pin is high, while its own pin is below about 0.37 V, and while RUN is low. The over-voltage stop compares a divider from VOUT to VIN against VREF, so that it trips at VIN = 0.70 V with VOUT regulated and releases near 0.69 V, and it turns both switches off. An undervoltage hold (cell input_hold) keeps the boost switch off until VIN passes 0.571 V at slow_cold (0.498 V at tt, 0.387 V at fast_hot) and is cleared once VDDH has moved to VBOOST, because at 0.55 V the boost's cold-start draw of 4.2 mA would stall the passive path near 0.51 V.
+
+The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at 1.40 V and VOUT at 2.40 V through 10 Ω. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of the design runs on the schematic (``signoff sim``, testbench rectifier_ac, before the latch's own-pin reset was added) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VIN, E 0.9 V, 100 Hz, full-load draw (V)
+     - 0.664 to 0.707
+     - 0.662 to 0.705
+     - 0.669 to 0.712
+   * - VIN, E 0.9 V, 1 kHz, full-load draw (V)
+     - 0.688 to 0.708
+     - 0.678 to 0.703
+     - 0.654 to 0.709
+   * - VIN, E 1.2 V, 100 Hz, no-load draw (V)
+     - 0.688 to 0.707
+     - 0.688 to 0.705
+     - 0.696 to 0.713
+   * - VIN, E 1.2 V, 1 kHz, no-load draw (V)
+     - 0.690 to 0.708
+     - 0.688 to 0.706
+     - 0.695 to 0.713
+   * - Efficiency, E 0.9 V, 100 Hz (%)
+     - 96.25
+     - 95.27
+     - 95.93
+   * - 1.8 V stress, E 1.2 V, 100 Hz, stop acting (V)
+     - 1.792
+     - 1.810
+     - 1.742
+
+Over 30 mismatch samples at tt the reverse charge was 0.024 to 0.31 % of the forward charge in 29 samples and 2.44 % in one, against 2 %. In that sample the switch opens against a reverse current of a few milliamperes near the end of a half-cycle, the pin is kicked above VIN and sets the latch again, and the new conduction lasts about 25 µs. The row stays open in the pending list. At 1 kHz the extreme corners conduct backwards for 27 to 29 % of the forward charge at E 0.9 V, and the pins are kicked to 2.6 to 2.7 V there. No row covers those two figures, but VIN stays in range.
+
+In DC mode the cell draws 6.65 µA from VDDH and 2.2 µA from VOUT at tt. The AC cold start from zero at slow_cold (testbench rectifier_start, E 0.9 V at 100 Hz, the macro's draw measured over VIN by the testbench input_draw) passes 0.60 V at 107.9 ms. The model's rectifier agrees with the transistors on efficiency within 0.50 points at tt and 0.47 points at fast_hot (row model_rectifier_efficiency). At slow_cold its block run does not give a turn-off to fit, and the row stays open.
+
+The whole macro in AC mode at tt (testbench chain_ac, E 1.0 V at 100 Hz, 100 µs across an EMF peak from a settled state, 10 kΩ) gave an output of 2.395 to 2.404 V, VIN of 0.683 to 0.693 V, a rectifier efficiency of 95.2 % and an efficiency from the EMF to VOUT of 5.5 %. The EMF delivered 28.2 mW, most of it lost in the coil's own 10 Ω, and the macro turned 37.3 % of the power into VIN into the load. These figures come from a run on the cell before the latch's own-pin reset, and the rows are judged again by the sign-off.
+
 5 Typical curves
 ================
 
@@ -390,6 +435,18 @@ Every device is a SKY130 kit device. Any device whose terminals can see more tha
    * - res_high_po
      - LDO divider (eight 16 kΩ units), skip divider, soft-start and bias resistors, detector dividers
      - Equal units give the ratio matching (0.1 % sigma for the LDO divider). res_xhigh_po is avoided because in ngspice it loses its temperature coefficient, runs slowly and can give a false operating point.
+   * - nfet_01v8_lvt, pfet_01v8_lvt
+     - Input rectifier: lower bridge nfets (20 mm each, L 0.15 µm), upper switches (25 mm each, L 0.35 µm), passive pfets, comparators and latches
+     - The pins swing between about −0.3 and 1.5 V and VDDH stays below 1.6 V, so no terminal pair exceeds 1.8 V. An upper pfet whose gate goes to ground gets only VIN (0.60 to 0.75 V) of drive against a threshold near 0.64 V at slow_cold, so the switches are sized there for about 1.5 Ω. The comparators' common-gate pairs are 20 µm² each for the offset that the reverse charge allows.
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - Input rectifier's over-voltage comparator on VOUT
+     - It runs from VOUT (2.40 V), above 1.8 V.
+   * - nfet_01v8_lvt, res_high_po
+     - Undervoltage hold (cell input_hold)
+     - The sense nfet's gate is VIN itself, so the release follows its threshold over the corners and lies highest at slow_cold, where the passive path is weakest. It needs no reference, which VDDH at VIN could not bias.
+   * - nfet_g5v0d10v5 in a deep n-well of its own
+     - Pump start-up clamps, one from each flying node to its stage output
+     - They carry the charge that the pump's pfet drains would put into their wells, and so into the substrate, while VBOOST is too low for the switches at a cold start.
    * - pnp_05v5_W0p68L0p68
      - Top level only, as parasitics
      - These are estimates of the substrate PNPs under the rectifier's drains on LX and under the cascode_bias output and pre-charge pfets, which the kit's MOS models leave out. They are placed in emitter units over the p+ area of each.
@@ -425,6 +482,9 @@ Each planted fault is a patch applied to a copy of the project, which the sign-o
    * - The pump's flying capacitors at a tenth of their value, in both views
      - circuit, moves a figure of the model
      - Row model_output_low
+   * - One pin comparator of the input rectifier with its inputs swapped
+     - circuit
+     - Row rectifier_efficiency_typical
 
 The layout fault is caught by LVS in the drawn pump's sign-off.
 
