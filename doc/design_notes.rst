@@ -230,6 +230,21 @@ Each note below is a failure that was met while the blocks were designed and joi
 6. **A turn-off at reverse current threw the opposite pin up** and flipped the bridge into backward conduction. The delay before conduction may end was cut from 50 µs to 3 to 4 µs. A variant with a positive offset, one enable a half-cycle and arming on a seen forward current collapsed VIN at 100 Hz and was not kept.
 7. **The turn-off delay first held off for good,** with 16 % reverse charge at slow_cold. It was a stack of four long pfets, and the model charged their floating inner nodes to about 30 V. The delay is now charged through a resistor.
 8. **A ``.meas`` parameter line failed in the deck,** so the figures are computed in the control block.
+9. **Pins kicked to 2.2 V during an over-voltage stop at slow_cold,** because the weak pull-up that turned a switch off let its well drag the gate up to about 1.76 V. A pfet now switches the gate off at full drive and holds it near VDDH, so the switch carries the kick back into VIN and the pins peak near 1.8 V. Shunts on the pins during a stop were tried first and not kept, because the shunted coil current cut the efficiency to 33 to 49 %.
+10. **Inner nodes of the latch NANDs and of the stop-gated output stack reached 2.2 to 3.7 V,** charged by the model while both devices of a stack were off. Each NAND has the input that rests high next to ground, and each such node has a 1 MΩ path that carries no current at rest.
+11. **A latch sat at 0.72 V for milliseconds at fast_hot,** with 79 % efficiency, VIN down to 0.553 V and 35 mA flowing back. Its arming delay was cleared at once, so a reset could end while the latch was still balanced. The delay is cleared through its resistor, so a reset outlasts the latch's flip.
+12. **A quarter of the comparators' mirror current made them chatter at a crossing** (one mismatch sample at 4.76 % reverse charge), so the full current was kept.
+13. **In DC mode at slow_cold both upper switches conducted into the grounded pins,** from about 30 µs, when VOUT powered the over-voltage comparator and the stop let go. Both latches had been set by a glitch at the handover, and VIN drove 66.5 mA into the pins, so the chain read 1.53 % efficiency (``signoff sim``, bench chain at slow_cold). Each latch is now also held reset while its own pin is below about 0.37 V, which a conducting pin never is, and the same run gives 34.5 % with a cold start of 34.93 µs.
+14. **The switches chatter backwards at 1 kHz at slow_cold and fast_hot,** with 27 to 29 % reverse charge at E 0.9 V and pins kicked to 2.6 V, and at slow_cold a pin ramped below VIN makes the switch turn on again in reverse every few microseconds. The VIN rows at 1 kHz still hold, but the model's fit finds no turn-off at slow_cold. This was not mended.
+
+13 Undervoltage hold
+====================
+
+1. **Without a hold the AC cold start stalled at 0.510 V at slow_cold,** because the boost starts near 0.55 V and draws 4.16 mA (2.28 mW), more than the passive path gives (``signoff sim``, benches input_draw and rectifier_start). The hold keeps the boost switch off until VIN passes 0.571 V at slow_cold, where the draw is 52 µA.
+2. **The first hold released at low VIN and held above,** from an even number of inverters. One inverter was added.
+3. **The hold let the macro start at 0.548 V,** although a slow ramp gave 0.558 V, because its inverter and pull-up were too weak at slow_cold. The inverter is at L 0.35, the output swings fully on VIN, and the sense device is weaker.
+4. **A HOLD at VIN level would leave the enable's pfet partly on once VDDH is VBOOST.** RUN clears the hold at the handover, and an input sag after the start is met by the boost and its on-time timer.
+5. **The AC chain testbench first collapsed VIN,** because an initial condition on the storage capacitor's series-resistance node set the 220 µF to 0 V. A measurement at the last time point also failed, so the window ends 0.1 µs before the run.
 
 12 Rectifier model
 ==================
