@@ -237,15 +237,6 @@ Each note below is a failure that was met while the blocks were designed and joi
 13. **In DC mode at slow_cold both upper switches conducted into the grounded pins,** from about 30 µs, when VOUT powered the over-voltage comparator and the stop let go. Both latches had been set by a glitch at the handover, and VIN drove 66.5 mA into the pins, so the chain read 1.53 % efficiency (``signoff sim``, bench chain at slow_cold). Each latch is now also held reset while its own pin is below about 0.37 V, which a conducting pin never is, and the same run gives 34.5 % with a cold start of 34.93 µs.
 14. **The switches chatter backwards at 1 kHz at slow_cold and fast_hot,** with 27 to 29 % reverse charge at E 0.9 V and pins kicked to 2.6 V, and at slow_cold a pin ramped below VIN makes the switch turn on again in reverse every few microseconds. The VIN rows at 1 kHz still hold, but the model's fit finds no turn-off at slow_cold. This was not mended.
 
-13 Undervoltage hold
-====================
-
-1. **Without a hold the AC cold start stalled at 0.510 V at slow_cold,** because the boost starts near 0.55 V and draws 4.16 mA (2.28 mW), more than the passive path gives (``signoff sim``, benches input_draw and rectifier_start). The hold keeps the boost switch off until VIN passes 0.571 V at slow_cold, where the draw is 52 µA.
-2. **The first hold released at low VIN and held above,** from an even number of inverters. One inverter was added.
-3. **The hold let the macro start at 0.548 V,** although a slow ramp gave 0.558 V, because its inverter and pull-up were too weak at slow_cold. The inverter is at L 0.35, the output swings fully on VIN, and the sense device is weaker.
-4. **A HOLD at VIN level would leave the enable's pfet partly on once VDDH is VBOOST.** RUN clears the hold at the handover, and an input sag after the start is met by the boost and its on-time timer.
-5. **The AC chain testbench first collapsed VIN,** because an initial condition on the storage capacitor's series-resistance node set the 220 µF to 0 V. A measurement at the last time point also failed, so the window ends 0.1 µs before the run.
-
 12 Rectifier model
 ==================
 
@@ -256,3 +247,12 @@ Each note below is a failure that was met while the blocks were designed and joi
 5. **The passive-path block run measured a false path,** because a source on the grounded pin drove reverse current from the start, which a floating coil does not. The run drives the pins through the coil.
 6. **The model missed the transistors' efficiency by 4.7 points with an instant stop.** On transistors the switch keeps conducting for about 30 µs after the stop and its current then collapses over about 20 µs. The model takes both times from the stop's block run, which brought it within 0.9 points at tt.
 7. **The transistor run on the coil took 154 s at tt** with an earlier cell that chattered at the stop. A relative tolerance of 2e-3 and a 5 µs maximum step cut it to 50 s for 0.1 points, and with the latched cell it takes 4 s.
+
+13 Undervoltage hold
+====================
+
+1. **Without a hold the AC cold start stalled at 0.510 V at slow_cold,** because the boost starts near 0.55 V and draws 4.16 mA (2.28 mW), more than the passive path gives (``signoff sim``, benches input_draw and rectifier_start). The hold keeps the boost switch off until VIN passes 0.571 V at slow_cold, where the draw is 52 µA.
+2. **The first hold released at low VIN and held above,** from an even number of inverters. One inverter was added.
+3. **The hold let the macro start at 0.548 V,** although a slow ramp gave 0.558 V, because its inverter and pull-up were too weak at slow_cold. The inverter is at L 0.35, the output swings fully on VIN, and the sense device is weaker.
+4. **A HOLD at VIN level would leave the enable's pfet partly on once VDDH is VBOOST.** RUN clears the hold at the handover, and an input sag after the start is met by the boost and its on-time timer.
+5. **The AC chain testbench first collapsed VIN,** because an initial condition on the storage capacitor's series-resistance node set the 220 µF to 0 V. A measurement at the last time point also failed, so the window ends 0.1 µs before the run.
