@@ -326,9 +326,9 @@ The model also runs load steps of 1 ms each at 0.60 V, from 10 kΩ to 100 kΩ, t
 4.5 Input rectifier
 -------------------
 
-The input rectifier (cell input_rectifier) charges VIN from the coil in AC mode. Two cross-coupled lvt nfets of 20 mm each form the lower half of the bridge, and each pin has an upper lvt pfet switch of 25 mm to VIN in a well that a selector ties to the higher of the pin and VIN, so that no p+ forward-biases its well. Before RUN, which the supply selector raises once VDDH has moved to VBOOST, small cross-coupled pfets carry the cold start. After RUN each upper switch is driven by a common-gate comparator on its pin and VIN, whose state is held in a latch that sets once the pin leads VIN by about 25 mV and resets once the current has fallen to zero. A latch is also held reset while the opposite pin is high, while its own pin is below about 0.37 V, and while RUN is low. The over-voltage stop compares a divider from VOUT to VIN against VREF, so that it trips at VIN = 0.70 V with VOUT regulated and releases near 0.69 V, and it turns both switches off. An undervoltage hold (cell input_hold) keeps the boost switch off until VIN passes 0.571 V at slow_cold (0.498 V at tt, 0.387 V at fast_hot) and is cleared once VDDH has moved to VBOOST, because at 0.55 V the boost's cold-start draw of 4.2 mA would stall the passive path near 0.51 V.
+The input rectifier (cell input_rectifier) charges VIN from the coil in AC mode. Two cross-coupled lvt nfets of 20 mm each form the lower half of the bridge, and each pin has an upper lvt pfet switch of 25 mm to VIN in a well that a selector ties to the higher of the pin and VIN, so that no p+ forward-biases its well. Before RUN, which the supply selector raises once VDDH has moved to VBOOST, small cross-coupled pfets carry the cold start. After RUN each upper switch is driven by a common-gate comparator on its pin and VIN, whose state is held in a latch that sets once the pin leads VIN by about 25 mV and resets once the current has fallen to zero. A latch is also held reset while the opposite pin is high, while its own pin is below about 0.37 V (which keeps both switches off in DC mode), and while RUN is low. The over-voltage stop compares a divider from VOUT to VIN against VREF, so that it trips at VIN = 0.70 V with VOUT regulated and releases near 0.69 V, and it turns both switches off. An undervoltage hold (cell input_hold) keeps the boost switch off until VIN passes 0.571 V at slow_cold (0.498 V at tt, 0.387 V at fast_hot) and is cleared once VDDH has moved to VBOOST, because at 0.55 V the boost's cold-start draw of 4.2 mA would stall the passive path near 0.51 V.
 
-The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at 1.40 V and VOUT at 2.40 V through 10 Ω. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of the design runs on the schematic (``signoff sim``, testbench rectifier_ac, before the latch's own-pin reset was added) are given in the following table.
+The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at 1.40 V and VOUT at 2.40 V through 10 Ω. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of a design run on the schematic (``signoff sim``, testbench rectifier_ac at every corner, on the cell as committed) are given in the following table. Only VIN, the efficiency at E 0.9 V and 100 Hz and the stress at E 1.2 V and 100 Hz are rows. The other figures are printed by the testbench and judged by no row.
 
 .. list-table::
    :header-rows: 1
@@ -338,35 +338,39 @@ The rectifier's testbenches run it alone over whole AC cycles, with the macro's 
      - slow_cold
      - fast_hot
    * - VIN, E 0.9 V, 100 Hz, full-load draw (V)
-     - 0.664 to 0.707
-     - 0.662 to 0.705
-     - 0.669 to 0.712
+     - 0.664 to 0.708
+     - 0.661 to 0.705
+     - 0.668 to 0.712
+   * - Efficiency there (%)
+     - 96.21
+     - 95.44
+     - 95.47
    * - VIN, E 0.9 V, 1 kHz, full-load draw (V)
-     - 0.688 to 0.708
-     - 0.678 to 0.703
-     - 0.654 to 0.709
+     - 0.689 to 0.708
+     - 0.686 to 0.705
+     - 0.632 to 0.699
+   * - Efficiency and reverse charge there (%)
+     - 96.34, 0.12
+     - 96.11, 0.06
+     - 68.27, 63.7
    * - VIN, E 1.2 V, 100 Hz, no-load draw (V)
-     - 0.688 to 0.707
-     - 0.688 to 0.705
-     - 0.696 to 0.713
+     - 0.686 to 0.708
+     - 0.682 to 0.705
+     - 0.696 to 0.712
+   * - 1.8 V stress there, stop acting (V)
+     - 1.822
+     - 1.812
+     - 1.745
    * - VIN, E 1.2 V, 1 kHz, no-load draw (V)
      - 0.690 to 0.708
      - 0.688 to 0.706
-     - 0.695 to 0.713
-   * - Efficiency, E 0.9 V, 100 Hz (%)
-     - 96.25
-     - 95.27
-     - 95.93
-   * - 1.8 V stress, E 1.2 V, 100 Hz, stop acting (V)
-     - 1.792
-     - 1.810
-     - 1.742
+     - 0.695 to 0.712
 
-Over 30 mismatch samples at tt the reverse charge was 0.024 to 0.31 % of the forward charge in 29 samples and 2.44 % in one, against 2 %. In that sample the switch opens against a reverse current of a few milliamperes near the end of a half-cycle, the pin is kicked above VIN and sets the latch again, and the new conduction lasts about 25 µs. The row stays open in the pending list. At 1 kHz the extreme corners conduct backwards for 27 to 29 % of the forward charge at E 0.9 V, and the pins are kicked to 2.6 to 2.7 V there. No row covers those two figures, but VIN stays in range.
+Over 30 mismatch samples at tt the reverse charge was at most 0.043 % of the forward charge (row rectifier_reverse_mismatch, at most 2 %). The same 30 samples run at slow_cold, where no row asks for them, gave one sample at 2.18 %. At fast_hot and 1 kHz with the full-load draw the switches chatter backwards near the end of each conduction: 63.7 % of the forward charge flows back, the efficiency falls to 68 %, the pins are kicked to 2.54 V, and the run takes 237 s. VIN stays in range there, and no row covers the other figures, but a designer should treat that case as open.
 
-In DC mode the cell draws 6.65 µA from VDDH and 2.2 µA from VOUT at tt. The AC cold start from zero at slow_cold (testbench rectifier_start, E 0.9 V at 100 Hz, the macro's draw measured over VIN by the testbench input_draw) passes 0.60 V at 107.9 ms. The model's rectifier agrees with the transistors on efficiency within 0.50 points at tt and 0.47 points at fast_hot (row model_rectifier_efficiency). At slow_cold its block run does not give a turn-off to fit, and the row stays open.
+In DC mode the cell draws 6.65 µA from VDDH and 2.2 µA from VOUT at tt. The AC cold start from zero at slow_cold (testbench rectifier_start, E 0.9 V at 100 Hz, with the macro's draw measured over VIN by the testbench input_draw) passes 0.60 V at 107.9 ms. The model's rectifier agrees with the transistors on efficiency within 0.50 points at tt and 0.47 points at fast_hot (row model_rectifier_efficiency). At slow_cold its block run gives no turn-off to fit, because a pin ramped below VIN makes the switch turn on again in reverse, and the row stays open.
 
-The whole macro in AC mode at tt (testbench chain_ac, E 1.0 V at 100 Hz, 100 µs across an EMF peak from a settled state, 10 kΩ) gave an output of 2.395 to 2.404 V, VIN of 0.683 to 0.693 V, a rectifier efficiency of 95.2 % and an efficiency from the EMF to VOUT of 5.5 %. The EMF delivered 28.2 mW, most of it lost in the coil's own 10 Ω, and the macro turned 37.3 % of the power into VIN into the load. These figures come from a run on the cell before the latch's own-pin reset, and the rows are judged again by the sign-off.
+The whole macro in AC mode at tt (testbench chain_ac, E 1.0 V at 100 Hz, 100 µs across an EMF peak from a settled state, 10 kΩ) gave an output of 2.395 to 2.404 V, VIN of 0.683 to 0.693 V, a rectifier efficiency of 95.2 % and an efficiency from the EMF to VOUT of 5.5 %, in a design run on the cell before the latch's own-pin reset. The EMF delivered 28.2 mW, most of it lost in the coil's own 10 Ω near the peak, and the macro turned 37.3 % of the power into VIN into the load. The sign-off judges the output rows again on the cell as committed.
 
 5 Typical curves
 ================
