@@ -372,6 +372,57 @@ In DC mode the cell draws 6.65 µA from VDDH and 2.2 µA from VOUT at tt. The AC
 
 The whole macro in AC mode at tt (testbench chain_ac, E 1.0 V at 100 Hz, 100 µs across an EMF peak from a settled state, 10 kΩ) gave an output of 2.395 to 2.404 V, VIN of 0.683 to 0.693 V, a rectifier efficiency of 95.2 % and an efficiency from the EMF to VOUT of 5.5 %, in a design run on the cell before the latch's own-pin reset. The EMF delivered 28.2 mW, most of it lost in the coil's own 10 Ω near the peak, and the macro turned 37.3 % of the power into VIN into the load. The sign-off judges the output rows again on the cell as committed.
 
+The model also runs the macro from the coil in AC mode, with a rectifier module fitted at each corner from the rectifier's own block runs (testbench model_rectifier): the path resistance, the comparator's turn-on threshold, offset, delay and hold time, the quiescent currents, the over-voltage thresholds with the stop's lag and collapse, and the passive path's threshold, resistance and drop. The boost is taken pulse by pulse at a 50 ns step. Half a second of AC input with 1 ms load steps (10 kΩ, 100 kΩ, the divider alone, 10 kΩ) gave the ranges in the following table, from 0.1 to 0.5 s (``make model-records``, model). The slow_cold records are missing, because the rectifier's fit fails there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt, VIN (V)
+     - tt, VOUT (V)
+     - tt, from the EMF (%)
+     - fast_hot, VIN (V)
+     - fast_hot, VOUT (V)
+     - fast_hot, from the EMF (%)
+   * - E 0.9 V, 100 Hz
+     - 0.677 to 0.708
+     - 2.329 to 2.577
+     - 24.5
+     - 0.679 to 0.713
+     - 2.311 to 2.572
+     - 21.4
+   * - E 1.2 V, 100 Hz
+     - 0.678 to 0.709
+     - 2.329 to 2.577
+     - 22.6
+     - 0.679 to 0.715
+     - 2.311 to 2.572
+     - 19.7
+   * - E 0.9 V, 1 kHz
+     - 0.687 to 0.707
+     - 2.329 to 2.576
+     - 24.4
+     - 0.692 to 0.712
+     - 2.312 to 2.572
+     - 21.6
+   * - E 1.2 V, 1 kHz
+     - 0.688 to 0.712
+     - 2.329 to 2.578
+     - 18.0
+     - 0.691 to 0.718
+     - 2.311 to 2.572
+     - 16.1
+
+VIN stays within 0.60 to 0.75 V throughout, and VOUT stays above 2.304 V. The highest VOUT, 2.578 V, is the model regulator's overshoot when the load is released to the divider alone, as in the DC load steps above, and it misses the record's 2.496 V row. The efficiency from the EMF counts the coil's own 10 Ω, which takes most of the power near each peak. The model's cold start from zero (E 0.9 V at 100 Hz, 10 kΩ) passes 0.60 V and reaches regulation at 117.4 ms at tt and 23.1 ms at fast_hot. In the model the undervoltage hold is a fixed pair of levels (0.60 and 0.50 V), not a fitted one.
+
+.. figure:: model/ac_input.png
+
+   VIN and VOUT over half a second of AC input with 1 ms load steps (model). From ``make model-records``.
+
+.. figure:: model/cold_start.png
+
+   AC cold start from zero, E 0.9 V at 100 Hz, 10 kΩ (model). From ``make model-records``.
+
 5 Typical curves
 ================
 
@@ -392,6 +443,14 @@ The curves below are made by ``make plots`` from the runs at tt of ``signoff run
 .. figure:: ldo_loop_tt.png
 
    LDO loop gain and phase at 10 kΩ, 100 kΩ and with the divider alone, tt, schematic (testbench ldo_ac). The loop is broken at the feedback gate without moving the operating point.
+
+.. figure:: rectifier_tt.png
+
+   Input rectifier over AC cycles, E 0.9 V at 100 Hz with the full-load draw, tt, schematic (testbench rectifier_ac). From ``make rectifier-curves``.
+
+.. figure:: rectifier_efficiency.png
+
+   Rectifier efficiency and VIN range against the EMF amplitude at 100 Hz with the full-load draw, every corner, schematic (testbench rectifier_ac). From ``make rectifier-curves``.
 
 .. figure:: ldo_noise_tt.png
 
