@@ -182,7 +182,7 @@ rectifier-curves:
 	    --at freq=100 --at pload=1.59e-3 --at cycles=4 --at counted=2 --at emf=$(RECTIFIER_EMF) \
 	    --out build/rectifier_curves > build/rectifier_curves.log 2>&1 || { tail -n 20 build/rectifier_curves.log; exit 1; }
 	$(PYTHON) -m awalift.rectifier_sweep build/rectifier_curves.log doc/rectifier_efficiency.csv doc/rectifier_efficiency.png
-	$(PYTHON) -m awalift.plots rectifier build/rectifier_curves/spec/rectifier_ac/tt_counted_2_cycles_4_emf_0.9_freq_100_pload_0.00159 \
+	$(PYTHON) -m awalift.plots rectifier build/rectifier_curves/spec/rectifier_ac/tt_counted_2.0_cycles_4.0_emf_0.9_freq_100.0_pload_0.00159 \
 	    doc/rectifier_tt.png
 
 # ---------------------------------------------------------------------------
