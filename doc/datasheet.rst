@@ -482,7 +482,7 @@ Every device is a SKY130 kit device. Any device whose terminals can see more tha
      - Their terminals sit on LX and VBOOST. The diode carries the cold-start current while the rectifier is unpowered, and its deep n-well is tied to LX so its own junction is never forward-biased. The damper is two back-to-back NMOS in deep n-well, so it blocks in both directions.
    * - nfet_g5v0d10v5 in deep n-well, pfet_g5v0d10v5
      - Pump switches, L 0.5 µm
-     - Each switch sees one VBOOST across any pair of terminals, but its terminals reach 4.5 V to ground. Each NMOS pair sits in its own deep n-well with its bulk at the stage input, which removes the body effect that would cut the gate drive at slow_cold.
+     - Each switch sees one VBOOST across any pair of terminals, but its terminals reach 4.5 V to ground. Each NMOS pair sits in its own deep n-well with its bulk at the stage input, which removes the body effect that would cut the gate drive at slow_cold, and the deep n-well is tied to that p-well, so the junction between them carries no bias at a cold start. A substrate tap ring surrounds the pump's devices.
    * - nfet_01v8, pfet_01v8
      - Pump plate drivers on VBOOST, delay and MOS capacitors of the clock path
      - The plate drivers run from VBOOST alone, and the pump switches conduct only once VBOOST exceeds about 0.9 V, so the drivers need no low threshold. The MOS capacitors set small delays in the clock path.

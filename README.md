@@ -68,7 +68,7 @@ The chain also prints the charge that the substrate PNPs collect up to the cold-
 
 ![Rails of the chain at tt, extracted pump](doc/chain_tt.png)
 
-The drawn pump covers 574 350 µm² (800 × 718 µm), mostly its 400 MIM units of 30 × 30 µm. KLayout's DRC deck and Magic's full rules find no error, Netgen matches it to the schematic, and the planted layout fault (a stage-1 NMOS left outside its deep n-well) is caught by LVS. `signoff run signoff/pump.toml` ends SIGNOFF PASS.
+The drawn pump covers 584 379 µm² (804.93 × 726.0 µm), mostly its 400 MIM units of 30 × 30 µm, inside a substrate tap ring. Each nfet pair's deep n-well is tied to its own p-well, and four 5 V nfet diodes, each in a deep n-well of its own, clamp the flying nodes to their stage outputs at a cold start. KLayout's DRC deck and Magic's full rules find no error, Netgen matches it to the schematic, and the planted layout fault (a stage-1 NMOS left outside its deep n-well) is caught by LVS. `signoff run signoff/pump.toml` ends SIGNOFF PASS.
 
 ![Drawn pump](doc/pump_layout.png)
 
