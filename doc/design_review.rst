@@ -160,12 +160,12 @@ The findings and their cover are listed in the following table.
    * - 28
      - With an ideal rectifier, E 0.9 V and the full-load draw settle VIN near 0.77 V, above the range, so the over-voltage stop acts at full load as well as at light load.
      - minor
-     - The stop trips at 0.70 V and releases near 0.68 V, and its turn-off is slow, so the coil current falls without kicking the pin.
+     - The stop trips at 0.708 V and releases at 0.690 V at tt (the model's fit of the stop's block run), so VIN stays inside the range at full load as at light load.
      - ``rectifier_vin_high_full_load`` and ``rectifier_vin_high_full_load_1khz`` (every corner)
    * - 29
      - A comparator that ends conduction at a positive current leaves the coil's 0.5 mH current with no path, so the pin is kicked up until a device conducts, which overstresses the 1.8 V devices on it.
      - serious
-     - Conduction ends at zero current, and the gate turns off over microseconds while the stop acts.
+     - Conduction ends at zero current. When the stop acts, a pfet turns the gate off at full drive and holds it near VDDH, so the switch returns the kick to VIN once the pin passes VDDH by a threshold, and the pins peak near 1.8 V.
      - ``rectifier_stress`` (E 1.2 V with the stop acting, every corner)
    * - 30
      - A comparator offset of a few millivolts on a path of about 1 Ω lets milliamperes flow back at each crossing, near the 2 % limit at 100 Hz.
