@@ -556,12 +556,18 @@ Both circuit faults were run on patched copies while the design was built. With 
 7.3 Open items
 --------------
 
-One item stands in the sign-off's pending list, given in the following table. It is not a row of the sign-off, so the verdict does not depend on it.
+The items that stand in the sign-off's pending list are given in the following table. Rows of the sign-off among them are printed as unmet by every run. The stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Reason
-   * - Input rectifier
-     - Later work, so that the macro can take an AC harvester directly.
+   * - Row model_rectifier_efficiency at slow_cold
+     - Not measured. A pin ramped below VIN makes the switch turn on again in reverse every few microseconds at slow_cold, so the fit finds no turn-off. It is met at tt (0.50 points) and fast_hot (0.47 points).
+   * - Stretch rows of the 0.55 V cold start at slow_cold
+     - The undervoltage hold releases at 0.571 V at slow_cold, so a DC start from 0.55 V stays held there. The 0.55 V start at tt still works.
+   * - The drawn regulator
+     - Later work, with its own locked row ldo_output_drawn.
+   * - The no-load stress with mismatch
+     - Not rerun on the current netlists at slow_cold and fast_hot. The committed record is the fast_hot one of the earlier revision.
