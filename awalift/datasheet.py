@@ -91,11 +91,11 @@ def read_pending(path, name=NAME):
 # ---------------------------------------------------------------------------
 
 def _split_where(where, corners, path, number):
-    corner, *words = where.split()
-    sample = SAMPLE.match(" ".join(words))
+    words = where.split()
+    sample = SAMPLE.match(" ".join(words[-2:]))
     try:
         if sample:
-            return where_point(corner, corners)[0], (), int(sample.group(1))
+            return where_point(" ".join(words[:-2]), corners) + (int(sample.group(1)),)
         return where_point(where, corners) + (None,)
     except CrossingsError as error:
         raise DatasheetError(f"{path} line {number}: {error}") from None

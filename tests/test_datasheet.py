@@ -335,3 +335,10 @@ def test_command_line_fails_on_a_fault(tmp_path, capsys):
     assert status == 1
     assert output.exists()
     assert "model_efficiency" in capsys.readouterr().err
+
+
+def test_sample_at_a_point_keeps_its_point():
+    corner, point, sample = datasheet._split_where("tt emf=0.9 freq=100 sample 3", ["tt"], "values.csv", 2)
+    assert (corner, point, sample) == ("tt", (("emf", 0.9), ("freq", 100.0)), 3)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet._split_where("tt emf=0.9x sample 3", ["tt"], "values.csv", 2)
