@@ -72,7 +72,7 @@ The drawn pump covers 584 379 µm² (804.93 × 726.0 µm), mostly its 400 MIM un
 
 ![Drawn pump](doc/pump_layout.png)
 
-In that CI run the sign-off took 4 916 s of simulation in all, planted faults included, and 327 s for the longest run (the chain at tt), and `.ci/run` took 15 min 17 s on 8 cores. These times come from ngspice's own `rusage`, which in the installed ngspice reads elapsed time, so each run has a core of its own. On this machine boost_dcm at tt with the rail held at 1.30 V takes 59 s.
+The table above is from the clean-clone CI run of the previous revision, before the input rectifier, the undervoltage hold, the on-time timer and the pump's start-up clamps. The figures of the current netlists, from a clean-clone run of `.ci/run` on this machine, are in `doc/electrical.rst`, which `make datasheet` wrote from that run. That run ended SIGNOFF FAIL for the whole macro, because the model benches' pump fit did not settle at fast_hot (the start-up clamps make the pump rail creep by about 1 mV/µs) and the model bench's cell list lacked the undervoltage hold. Both were mended afterwards (a 20 µs pump block run with 4 µs windows, and the cell list), and the mended benches were rerun alone with `signoff sim` and the crossing configuration with `signoff run`. In that run the sign-off took 9 038 s of simulation in all, planted faults included, and 816 s for the longest run (the chain in AC mode), and `.ci/run` took about 37 minutes on 8 cores. On this machine boost_dcm at tt with the rail held at 1.30 V takes 32 s, so the budgets scale to 267 s a run and 4 000 s for the whole sign-off. Both are missed, mostly by the whole-macro runs: the input rectifier's 150 devices add about half to the cost of every time point in DC mode.
 
 ## Set-up
 
