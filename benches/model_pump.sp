@@ -34,7 +34,7 @@ iload    vpump  0      {load_ua * 1u}
 
 .control
 set num_threads=1
-tran 1n 20u 0 5n
+tran 1n 12u 0 5n
 write model_pump.raw
 rusage totalcputime
 .endc
