@@ -563,6 +563,8 @@ The items that stand in the sign-off's pending list are given in the following t
 
    * - Item
      - Reason
+   * - Rows model_efficiency, model_output_low and model_output_high at fast_hot, and the flying-capacitor fault aimed at them
+     - Not measured. The pump's start-up clamps leave VPUMP creeping by about 1 mV/µs in the model's pump block run at fast_hot, so the pump fit stops. They are met at tt and slow_cold.
    * - Row model_rectifier_efficiency at slow_cold
      - Not measured. A pin ramped below VIN makes the switch turn on again in reverse every few microseconds at slow_cold, so the fit finds no turn-off. It is met at tt (0.50 points) and fast_hot (0.47 points).
    * - Stretch rows of the 0.55 V cold start at slow_cold

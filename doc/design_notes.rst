@@ -246,7 +246,8 @@ Each note below is a failure that was met while the blocks were designed and joi
 4. **The turn-off fit broke in turn on three methods.** The steepest fall was not found at fast_hot, where the switch opens near zero current, and a departure from a straight line was thrown off by the path's curvature. The fit takes the last conducting sample before 1 µs without current.
 5. **The passive-path block run measured a false path,** because a source on the grounded pin drove reverse current from the start, which a floating coil does not. The run drives the pins through the coil.
 6. **The model missed the transistors' efficiency by 4.7 points with an instant stop.** On transistors the switch keeps conducting for about 30 µs after the stop and its current then collapses over about 20 µs. The model takes both times from the stop's block run, which brought it within 0.9 points at tt.
-7. **The transistor run on the coil took 154 s at tt** with an earlier cell that chattered at the stop. A relative tolerance of 2e-3 and a 5 µs maximum step cut it to 50 s for 0.1 points, and with the latched cell it takes 4 s.
+7. **The model's pump fit stopped at fast_hot once the pump had its start-up clamps.** VPUMP in the 12 µs block run creeps by about 1 mV/µs at 100 µA (window averages 3.9503, 3.9522 and 3.9544 V), so the extrapolation finds no limit, and model_efficiency, model_output_low and model_output_high have no figure at fast_hot (clean-clone run of ``.ci/run``). A 20 µs run with 4 µs windows settled the level, but then the input current's averages (0.4682, 0.4628 and 0.4649 mA) did not settle, so the run was put back and the rows stand open.
+8. **The transistor run on the coil took 154 s at tt** with an earlier cell that chattered at the stop. A relative tolerance of 2e-3 and a 5 µs maximum step cut it to 50 s for 0.1 points, and with the latched cell it takes 4 s.
 
 13 Undervoltage hold
 ====================
