@@ -370,7 +370,7 @@ Over 30 mismatch samples at tt the reverse charge was at most 0.043 % of the for
 
 In DC mode the cell draws 6.65 µA from VDDH and 2.2 µA from VOUT at tt. The AC cold start from zero at slow_cold (testbench rectifier_start, E 0.9 V at 100 Hz, with the macro's draw measured over VIN by the testbench input_draw) passes 0.60 V at 107.9 ms. The model's rectifier agrees with the transistors on efficiency within 0.50 points at tt and 0.47 points at fast_hot (row model_rectifier_efficiency). At slow_cold its block run gives no turn-off to fit, because a pin ramped below VIN makes the switch turn on again in reverse, and the row stays open.
 
-The whole macro in AC mode at tt (testbench chain_ac, E 1.0 V at 100 Hz, 100 µs across an EMF peak from a settled state, 10 kΩ) gave an output of 2.395 to 2.404 V, VIN of 0.683 to 0.693 V, a rectifier efficiency of 95.2 % and an efficiency from the EMF to VOUT of 5.5 %, in a design run on the cell before the latch's own-pin reset. The EMF delivered 28.2 mW, most of it lost in the coil's own 10 Ω near the peak, and the macro turned 37.3 % of the power into VIN into the load. The sign-off judges the output rows again on the cell as committed.
+The whole macro in AC mode at tt (testbench chain_ac, E 1.0 V at 100 Hz, 100 µs across an EMF peak from a settled state, 10 kΩ) gave an output of 2.395 to 2.404 V, a rectifier efficiency of 95.0 % and an efficiency from the EMF to VOUT of 5.9 % in the clean-clone run of ``.ci/run`` (schematic rectifier, extracted pump). The EMF delivered 26.1 mW, most of it lost in the coil's own 10 Ω near the peak, and the macro turned 37.3 % of the power into VIN into the load. The same run gave 0.621 V for the AC cold start at slow_cold and at most 0.043 % reverse charge over the 30 samples at tt.
 
 The model also runs the macro from the coil in AC mode, with a rectifier module fitted at each corner from the rectifier's own block runs (testbench model_rectifier): the path resistance, the comparator's turn-on threshold, offset, delay and hold time, the quiescent currents, the over-voltage thresholds with the stop's lag and collapse, and the passive path's threshold, resistance and drop. The boost is taken pulse by pulse at a 50 ns step. Half a second of AC input with 1 ms load steps (10 kΩ, 100 kΩ, the divider alone, 10 kΩ) gave the ranges in the following table, from 0.1 to 0.5 s (``make model-records``, model). The slow_cold records are missing, because the rectifier's fit fails there.
 
