@@ -3,13 +3,11 @@
 # ---------------------------------------------------------------------------
 """Run after the on_time and input_sag decks: python3 -m awalift.on_time on_time|input_sag [RUN_FOLDER]."""
 
-import os
-import pathlib
 import sys
 
 import numpy
 
-from . import measure, raw
+from . import measure, post, raw
 
 # ---------------------------------------------------------------------------
 # Bench timing
@@ -94,18 +92,7 @@ BENCHES = {"on_time": on_time, "input_sag": input_sag}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m awalift.on_time {'|'.join(BENCHES)} [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except (raw.RawError, measure.MeasureError) as error:
-        print(f"error: {argv[1]} post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, "on_time", BENCHES, (raw.RawError, measure.MeasureError))
 
 
 if __name__ == "__main__":

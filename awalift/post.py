@@ -154,19 +154,24 @@ def boost_dcm(folder):
 BENCHES = {"chain": chain, "no_load": no_load, "cold_start_cycles": cold_start_cycles, "boost_dcm": boost_dcm}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m awalift.post {'|'.join(BENCHES)} [RUN_FOLDER]", file=sys.stderr)
+def run(argv, module, benches, errors):
+    """Run the post script of the bench named in argv on its run folder and print its figures."""
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: python3 -m awalift.{module} {'|'.join(benches)} [RUN_FOLDER]", file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[1]](folder)
-    except (raw.RawError, measure.MeasureError, netlist.NetlistError, stress.StressError) as error:
+        figures = benches[argv[1]](folder)
+    except errors as error:
         print(f"error: {argv[1]} post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run(argv, "post", BENCHES, (raw.RawError, measure.MeasureError, netlist.NetlistError, stress.StressError))
 
 
 if __name__ == "__main__":

@@ -3,11 +3,9 @@
 # ---------------------------------------------------------------------------
 """Figures that the rectifier decks cannot print themselves."""
 
-import os
 import sys
-from pathlib import Path
 
-from . import netlist, raw, stress
+from . import netlist, post, raw, stress
 
 def rectifier_ac(folder):
     plot = raw.last(folder / "rectifier_ac.raw")
@@ -21,18 +19,7 @@ BENCHES = {"rectifier_ac": rectifier_ac}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m awalift.rectifier {'|'.join(BENCHES)} [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except (raw.RawError, stress.StressError, netlist.NetlistError) as error:
-        print(f"error: {argv[1]} post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, "rectifier", BENCHES, (raw.RawError, stress.StressError, netlist.NetlistError))
 
 
 if __name__ == "__main__":
