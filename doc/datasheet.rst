@@ -173,14 +173,14 @@ The pump is drawn and extracted. Every testbench of ``signoff/awalift.toml``, ``
 4.2 Crossing corners and mismatch
 ---------------------------------
 
-Each block's shortest testbench was also run once, on the schematic netlists with the pump's schematic, at four corners that cross the ranges of the specification (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives). Every figure of those runs meets the limit of the row that it repeats, as listed in *Awalift crossing corners*, section 2. The crossing cases that once failed are kept as rows of their own in CI.
+Each block's shortest testbench was also run once, on the schematic netlists with the pump's schematic, at four corners that cross the ranges of the specification (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives). Every figure of those runs meets the limit of the row that it repeats, as listed in *Awalift crossing corners*, section 2. The undervoltage hold and the input rectifier were not run at the crossing corners, and the boost switch and the pump were run there as they were before the boost switch's on-time timer and hold input and the pump's start-up clamps. The crossing cases that once failed are kept as rows of their own in CI.
 
 The LDO offset, the skip comparator thresholds and the pump branch drive are rows with 30 fixed-seed mismatch samples at typical (section 4.1). The no-load stress on 1.8 V devices was also run with 30 mismatch samples at fast_hot on the extracted pump, where the worst of the 30 samples is 1.72 V against the 1.98 V limit, as listed in *Awalift no-load stress with mismatch*, section 1.
 
 4.3 Output noise
 ----------------
 
-The output noise of the LDO at 10 kΩ is given in the following table. The LDO is fed from the held pump rail through the pump's output resistance (1.7 kΩ) with its reservoir, and the noise is integrated from 10 Hz to 1 MHz.
+The output noise of the LDO at 10 kΩ is given in the following table. The LDO is fed from the pump rail held at the corner's level (3.6 V at tt, 2.9 V at slow_cold, 4.5 V at fast_hot) through the pump's output resistance (1.7 kΩ) with its reservoir, and the noise is integrated from 10 Hz to 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -191,14 +191,14 @@ The output noise of the LDO at 10 kΩ is given in the following table. The LDO i
    * - tt
      - 108
      - 152
-   * - slow_cold
+   * - slow_cold, regulator near dropout
      - 73
      - 72
    * - fast_hot
      - 119
      - 183
 
-These figures are an estimate of the LDO alone from a small-signal ``.noise`` analysis of the schematic. They come from the testbench ldo_noise, which ``make ldo-noise`` runs with ``signoff sim`` at each corner, and which no row of the sign-off reads. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise that the boost, the pump and the clock fold onto VOUT is not included, and neither is the ripple of section 4.1. Up to about 100 kHz the largest part comes from the four 375 kΩ poly resistors of the soft-start filter on the reference input, which the loop passes with a gain of two, followed by the input pair. The spectrum is shown in section 5.
+These figures are an estimate of the LDO alone from a small-signal ``.noise`` analysis of the schematic. They come from the testbench ldo_noise, which ``make ldo-noise`` runs with ``signoff sim`` at each corner, and which no row of the sign-off reads. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise that the boost, the pump and the clock fold onto VOUT is not included, and neither is the ripple of section 4.1. At slow_cold the held 2.9 V behind 1.7 kΩ leaves VPUMP near 2.45 V with 10 kΩ on VOUT (a hand figure: about 0.26 mA through 1.7 kΩ), so the regulator works near dropout there, and its slow_cold figures are lower than with the pump rail at its regulated level. No figure is given at that level. Up to about 100 kHz the largest part comes from the four 375 kΩ poly resistors of the soft-start filter on the reference input, which the loop passes with a gain of two, followed by the input pair. The spectrum is shown in section 5.
 
 4.4 Model figures
 -----------------
@@ -328,7 +328,7 @@ The model also runs load steps of 1 ms each at 0.60 V, from 10 kΩ to 100 kΩ, t
 
 The input rectifier (cell input_rectifier) charges VIN from the coil in AC mode. Two cross-coupled lvt nfets of 20 mm each form the lower half of the bridge, and each pin has an upper lvt pfet switch of 25 mm to VIN in a well that a selector ties to the higher of the pin and VIN, so that no p+ forward-biases its well. Before RUN, which the supply selector raises once VDDH has moved to VBOOST, small cross-coupled pfets carry the cold start. After RUN each upper switch is driven by a common-gate comparator on its pin and VIN, whose state is held in a latch that sets once the pin leads VIN by about 25 mV and resets once the current has fallen to zero. A latch is also held reset while the opposite pin is high, while its own pin is below about 0.37 V (which keeps both switches off in DC mode), and while RUN is low. The over-voltage stop compares a divider from VOUT to VIN against VREF, so that it trips at VIN = 0.70 V with VOUT regulated and releases near 0.69 V, and it turns both switches off. An undervoltage hold (cell input_hold) keeps the boost switch off until VIN passes 0.571 V at slow_cold (0.498 V at tt, 0.387 V at fast_hot) and is cleared once VDDH has moved to VBOOST, because at 0.55 V the boost's cold-start draw of 4.2 mA would stall the passive path near 0.51 V.
 
-The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at 1.40 V and VOUT at 2.40 V through 10 Ω. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of a design run on the schematic (``signoff sim``, testbench rectifier_ac at every corner, on the cell as committed) are given in the following table. Only VIN, the efficiency at E 0.9 V and 100 Hz and the stress at E 1.2 V and 100 Hz are rows. The other figures are printed by the testbench and judged by no row.
+The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at the corner's boost-rail level (1.40 V at tt, 1.30 V at slow_cold, 1.50 V at fast_hot) and VOUT at 2.40 V, each through 10 Ω. The testbenches run the cell without the substrate PNPs and NPNs that the top level places on AC1, AC2 and VIN, so their figures are those of the cell alone. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of a design run on the schematic (``signoff sim``, testbench rectifier_ac at every corner, on the cell as committed, without the top level's parasitics) are given in the following table. A dash marks the case at fast_hot, E 0.9 V and 1 kHz, whose figures depend on those parasitics, so that the cell alone does not stand for the macro there. Only VIN, the efficiency at E 0.9 V and 100 Hz and the stress at E 1.2 V and 100 Hz are rows. The other figures are printed by the testbench and judged by no row.
 
 .. list-table::
    :header-rows: 1
@@ -348,11 +348,11 @@ The rectifier's testbenches run it alone over whole AC cycles, with the macro's 
    * - VIN, E 0.9 V, 1 kHz, full-load draw (V)
      - 0.689 to 0.708
      - 0.686 to 0.705
-     - 0.632 to 0.699
+     - –
    * - Efficiency and reverse charge there (%)
      - 96.34, 0.12
      - 96.11, 0.06
-     - 68.27, 63.7
+     - –
    * - VIN, E 1.2 V, 100 Hz, no-load draw (V)
      - 0.686 to 0.708
      - 0.682 to 0.705
@@ -366,7 +366,7 @@ The rectifier's testbenches run it alone over whole AC cycles, with the macro's 
      - 0.688 to 0.706
      - 0.695 to 0.712
 
-Over 30 mismatch samples at tt the reverse charge was at most 0.043 % of the forward charge (row rectifier_reverse_mismatch, at most 2 %). The same 30 samples run at slow_cold, where no row asks for them, gave one sample at 2.18 %. At fast_hot and 1 kHz with the full-load draw the switches chatter backwards near the end of each conduction: 63.7 % of the forward charge flows back, the efficiency falls to 68 %, the pins are kicked to 2.54 V, and the run takes 237 s. VIN stays in range there, and no row covers the other figures, but a designer should treat that case as open.
+Over 30 mismatch samples at tt the reverse charge was at most 0.043 % of the forward charge (row rectifier_reverse_mismatch, at most 2 %). The same 30 samples run at slow_cold, where no row asks for them, gave one sample at 2.18 %.
 
 In DC mode the cell draws 6.65 µA from VDDH and 2.2 µA from VOUT at tt. The AC cold start from zero at slow_cold (testbench rectifier_start, E 0.9 V at 100 Hz, with the macro's draw measured over VIN by the testbench input_draw) passes 0.60 V at 107.9 ms. The model's rectifier agrees with the transistors on efficiency within 0.50 points at tt and 0.47 points at fast_hot (row model_rectifier_efficiency). At slow_cold its block run gives no turn-off to fit, because a pin ramped below VIN makes the switch turn on again in reverse, and the row stays open.
 
@@ -446,11 +446,11 @@ The curves below are made by ``make plots`` from the runs at tt of ``signoff run
 
 .. figure:: rectifier_tt.png
 
-   Input rectifier over AC cycles, E 0.9 V at 100 Hz with the full-load draw, tt, schematic (testbench rectifier_ac). From ``make rectifier-curves``.
+   Input rectifier over AC cycles, E 0.9 V at 100 Hz with the full-load draw, tt, schematic of the cell alone, without the top level's pin parasitics (testbench rectifier_ac). From ``make rectifier-curves``.
 
 .. figure:: rectifier_efficiency.png
 
-   Rectifier efficiency and VIN range against the EMF amplitude at 100 Hz with the full-load draw, every corner, schematic (testbench rectifier_ac). From ``make rectifier-curves``.
+   Rectifier efficiency and VIN range against the EMF amplitude at 100 Hz with the full-load draw, every corner, schematic of the cell alone, without the top level's pin parasitics (testbench rectifier_ac). From ``make rectifier-curves``.
 
 .. figure:: ldo_noise_tt.png
 

@@ -235,7 +235,7 @@ Each note below is a failure that was met while the blocks were designed and joi
 11. **A latch sat at 0.72 V for milliseconds at fast_hot,** with 79 % efficiency, VIN down to 0.553 V and 35 mA flowing back. Its arming delay was cleared at once, so a reset could end while the latch was still balanced. The delay is cleared through its resistor, so a reset outlasts the latch's flip.
 12. **A quarter of the comparators' mirror current made them chatter at a crossing** (one mismatch sample at 4.76 % reverse charge), so the full current was kept.
 13. **In DC mode at slow_cold both upper switches conducted into the grounded pins,** from about 30 µs, when VOUT powered the over-voltage comparator and the stop let go. Both latches had been set by a glitch at the handover, and VIN drove 66.5 mA into the pins, so the chain read 1.53 % efficiency (``signoff sim``, bench chain at slow_cold). Each latch is now also held reset while its own pin is below about 0.37 V, which a conducting pin never is, and the same run gives 34.5 % with a cold start of 34.93 µs.
-14. **The switches chatter backwards at 1 kHz at fast_hot,** with 27 to 29 % reverse charge at E 0.9 V before the own-pin reset of note 13 and 63.7 % after it, pins kicked to 2.54 V and a run of 237 s (``signoff sim``, bench rectifier_ac at fast_hot). At slow_cold a pin ramped below VIN makes the switch turn on again in reverse every few microseconds. The VIN rows at 1 kHz still hold (0.632 V lowest), but the model's fit finds no turn-off at slow_cold. This was not mended.
+14. **In the cell's own bench the switches chatter backwards at 1 kHz at fast_hot,** with 27 to 29 % reverse charge at E 0.9 V before the own-pin reset of note 13 and 63.7 % after it, pins kicked to 2.54 V and a run of 237 s (``signoff sim``, bench rectifier_ac at fast_hot). That bench runs the cell without the substrate PNPs and NPNs that the top level places on AC1, AC2 and VIN, so these are figures of the cell alone, and the datasheet gives none for that case. At slow_cold a pin ramped below VIN makes the switch turn on again in reverse every few microseconds, so the model's fit finds no turn-off there. The VIN rows at 1 kHz hold (0.632 V lowest). The cell was not changed for either case.
 
 12 Rectifier model
 ==================

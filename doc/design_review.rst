@@ -172,3 +172,8 @@ The findings and their cover are listed in the following table.
      - minor
      - The pin comparators are common-gate pairs of 20 µm² devices whose second stage adds no trip offset, with a systematic offset of −1.1 to −1.5 mV over the corners.
      - ``rectifier_reverse_mismatch`` (30 samples at tt)
+   * - 31
+     - The datasheet overstated slow_cold noise (taken near dropout), rectifier chatter (bench lacks pin parasitics) and the crossing record (no hold or rectifier).
+     - minor
+     - Each is said beside its figures; the chatter case is withdrawn.
+     - datasheet sections 4.2, 4.3, 4.5

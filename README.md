@@ -87,7 +87,7 @@ bash .ci/run
 
 The pump is drawn by `layout/pump.tcl` from the kit's device generators. `make layout` writes `build/layout/pump.gds`, and `make extract` extracts it with `signoff extract` (capacitance only) and merges the MOS fingers of that extraction back into one device each (`build/extracted/pump_merged.spice`), which every bench of the macro then simulates in place of the pump's schematic. The sign-off checks that the merged netlist still matches the schematic. `make layout_png` redraws `doc/pump_layout.png`.
 
-Four records are too long for CI and are make targets whose results are committed, misses included. `make crossings` runs each block's shortest bench at the corners that cross the specification's ranges (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives) and writes `doc/crossings.rst`, in about 8 minutes on three cores. The crossing cases that once failed are kept in CI in `signoff/crossings.toml`. `make stress-mismatch` runs the no-load bench at slow_cold and at fast_hot with 30 mismatch samples each on the extracted pump and writes `doc/stress_mismatch.rst`. It was not rerun on the current netlists, so the committed record is the fast_hot one of the earlier revision, and the item stands in `signoff/pending`. `make drawable` checks every kit device of the cells against the limits of the kit's Magic generators, which the tests also do. `make model-records` measures the model's parameters at each corner, runs the model over the input from 0.60 to 0.75 V in 0.025 V steps at 8, 10 and 12 kΩ and through 1 ms load steps between 10 kΩ, 100 kΩ and the divider alone, reruns the sweep's lowest-efficiency point on transistors, and writes the CSV files and plots in `doc/model/`, and, for AC mode, runs the model on the coil for half a second at 100 Hz and 1 kHz with E 0.9 and 1.2 V through 1 ms load steps and from zero to regulation. The DC part takes about 4 minutes on three cores and the AC part about 30 minutes a corner. `make rectifier-curves` runs the rectifier's testbench over the EMF amplitude at every corner and draws `doc/rectifier_efficiency.png` and `doc/rectifier_tt.png`, in about 3 minutes.
+Four records are too long for CI and are make targets whose results are committed, misses included. `make crossings` runs each block's shortest bench at the corners that cross the specification's ranges (slow and cold with low passives, slow and hot, fast and cold, fast and hot at 0.60 V with high passives) and writes `doc/crossings.rst`, in about 8 minutes on three cores. The undervoltage hold and the input rectifier have no bench in it, and the committed record predates the boost switch's on-time timer and hold input and the pump's start-up clamps. The crossing cases that once failed are kept in CI in `signoff/crossings.toml`. `make stress-mismatch` runs the no-load bench at slow_cold and at fast_hot with 30 mismatch samples each on the extracted pump and writes `doc/stress_mismatch.rst`. It was not rerun on the current netlists, so the committed record is the fast_hot one of the earlier revision, and the item stands in `signoff/pending`. `make drawable` checks every kit device of the cells against the limits of the kit's Magic generators, which the tests also do. `make model-records` measures the model's parameters at each corner, runs the model over the input from 0.60 to 0.75 V in 0.025 V steps at 8, 10 and 12 kΩ and through 1 ms load steps between 10 kΩ, 100 kΩ and the divider alone, reruns the sweep's lowest-efficiency point on transistors, and writes the CSV files and plots in `doc/model/`, and, for AC mode, runs the model on the coil for half a second at 100 Hz and 1 kHz with E 0.9 and 1.2 V through 1 ms load steps and from zero to regulation. The DC part takes about 4 minutes on three cores and the AC part about 30 minutes a corner. `make rectifier-curves` runs the rectifier's testbench over the EMF amplitude at every corner and draws `doc/rectifier_efficiency.png` and `doc/rectifier_tt.png`, in about 3 minutes.
 
 `make datasheet` rewrites the datasheet's table of electrical characteristics (`doc/electrical.rst`) and its curves from the last sign-off run in `build/signoff/awalift`, or from another run folder given as `SIGNOFF_RUN`. It fails when a row of the specification has no figure there and is not in `signoff/pending`. `make ldo-noise`, which `make datasheet` also runs, runs the testbench ldo_noise at each corner and keeps its figures in `doc/ldo_noise.txt`. They estimate the LDO's output noise from `.noise`, and no row reads them, so `signoff run` leaves that testbench out.
 
