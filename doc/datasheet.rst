@@ -328,7 +328,7 @@ The model also runs load steps of 1 ms each at 0.60 V, from 10 kΩ to 100 kΩ, t
 
 The input rectifier (cell input_rectifier) charges VIN from the coil in AC mode. Two cross-coupled lvt nfets of 20 mm each form the lower half of the bridge, and each pin has an upper lvt pfet switch of 25 mm to VIN in a well that a selector ties to the higher of the pin and VIN, so that no p+ forward-biases its well. Before RUN, which the supply selector raises once VDDH has moved to VBOOST, small cross-coupled pfets carry the cold start. After RUN each upper switch is driven by a common-gate comparator on its pin and VIN, whose state is held in a latch that sets once the pin leads VIN by about 25 mV and resets once the current has fallen to zero. A latch is also held reset while the opposite pin is high, while its own pin is below about 0.37 V (which keeps both switches off in DC mode), and while RUN is low. The over-voltage stop compares a divider from VOUT to VIN against VREF, so that it trips at VIN = 0.70 V with VOUT regulated and releases near 0.69 V, and it turns both switches off. An undervoltage hold (cell input_hold) keeps the boost switch off until VIN passes 0.571 V at slow_cold (0.498 V at tt, 0.387 V at fast_hot) and is cleared once VDDH has moved to VBOOST, because at 0.55 V the boost's cold-start draw of 4.2 mA would stall the passive path near 0.51 V.
 
-The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at the corner's boost-rail level (1.40 V at tt, 1.30 V at slow_cold, 1.50 V at fast_hot) and VOUT at 2.40 V, each through 10 Ω. The testbenches run the cell without the substrate PNPs and NPNs that the top level places on AC1, AC2 and VIN, so their figures are those of the cell alone. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of a design run on the schematic (``signoff sim``, testbench rectifier_ac at every corner, on the cell as committed, without the top level's parasitics) are given in the following table. A dash marks the case at fast_hot, E 0.9 V and 1 kHz, whose figures depend on those parasitics, so that the cell alone does not stand for the macro there. Only VIN, the efficiency at E 0.9 V and 100 Hz and the stress at E 1.2 V and 100 Hz are rows. The other figures are printed by the testbench and judged by no row.
+The rectifier's testbenches run it alone over whole AC cycles, with the macro's own input draw as a constant-power sink on VIN: 1.59 mW at 0.70 V with 10 kΩ on VOUT (the chain at tt with the input held at 0.70 V) and 0.47 mW at 0.75 V with the divider alone (the no-load testbench at 0.75 V). VDDH is held at the corner's boost-rail level (1.40 V at tt, 1.30 V at slow_cold, 1.50 V at fast_hot) and VOUT at 2.40 V, each through 10 Ω. The testbenches run the cell without the substrate PNPs and NPNs that the top level places on AC1, AC2 and VIN, so their figures are those of the cell alone. Power into VIN is compared with the power into AC1 and AC2 plus the rectifier's own draw from VDDH and VOUT. The rows are project rows of the sign-off, and their worst figures are listed in section 4.1. The figures of a design run on the schematic (``signoff sim``, testbench rectifier_ac at every corner, on the cell as committed) are given in the following table. A dash marks the case at fast_hot, E 0.9 V and 1 kHz, whose figures depend on those parasitics, so that the cell alone does not stand for the macro there. Only VIN, the efficiency at E 0.9 V and 100 Hz and the stress at E 1.2 V and 100 Hz are rows. The other figures are printed by the testbench and judged by no row.
 
 .. list-table::
    :header-rows: 1
